@@ -8,7 +8,7 @@ vdd    vdd 0 {vdd}
 * bias cell and summer load
 .include bg_fixture.sp
 
-xbg    vdd 0 vbg ib brokaw
+xbg    vdd 0 vbg vbg ib brokaw
 
 * temperature as a node
 btemp  temperature 0 v=temper

@@ -8,7 +8,7 @@ vdd    vdd 0 {vdd}
 * bias cell and summer load
 .include bg_fixture.sp
 
-xbg    vdd 0 vbg ib brokaw
+xbg    vdd 0 vbg vbg ib brokaw
 
 .control
 * 10 points a decade from 100 Hz, so index 10 is 1 kHz

@@ -8,11 +8,8 @@ vdd    vdd 0 {vdd}
 * bias cell and summer load
 .include bg_fixture.sp
 
-* cell built from its leaves, probe between amplifier output and bases
-xcore  c1  c2  vbg ve  0 bg_core
-xcasc  vdd 0   vbg p1  p2  c1 c2 ib bg_cascode
-xamp   vdd 0   p1  p2  x   drv ib bg_amp
-xstart vdd 0   vbg x   bg_startup
+* five-pin cell, probe between the amplifier output (VBG) and the bases (VB)
+xbg    vdd 0 drv vbg ib brokaw
 
 vloopbg vbg drv dc 0 ac 0
 iloopbg 0   drv dc 0 ac 0

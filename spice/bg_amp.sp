@@ -5,8 +5,8 @@
 .subckt bg_amp VDD VSS P1 P2 X OUT IB
 
 * collector loads
-xrl1   VDD P1  VSS rppd w=4u l=108u b=0                $ 7 kohm, low-noise load, 0.8 V drop
-xrl2   VDD P2  VSS rppd w=4u l=108u b=0                $ matches xrl1
+xrl1   VDD P1  VSS rppd w=8u l=168u b=0                $ 5.5 kohm, 1.1 V drop for gain over the pair noise, wide for 1/f
+xrl2   VDD P2  VSS rppd w=8u l=168u b=0                $ matches xrl1
 
 * bias
 xmpib  IB  IB  VDD VDD sg13_hv_pmos w=12u l=2u ng=1    $ 10 uA at about 0.3 V overdrive
@@ -25,8 +25,8 @@ xmo    OUT X   VDD VDD sg13_hv_pmos w=80u l=2u ng=8    $ about 100 uA plus the l
 xmsink OUT ND  VSS VSS sg13_hv_nmos w=80u l=4u ng=10   $ 10 units of xmnd, 100 uA
 
 * Miller compensation
-xcc    X   cz  cap_cmim w=200u l=200u                  $ about 58 pF, loop crossover 350 to 650 kHz
-xrz    cz  OUT VSS rppd w=2u l=60u b=0                 $ about 8 kohm, zero moved to the left half plane
+xcc    X   cz  cap_cmim w=99.5u l=99.5u                $ 14.9 pF in one plate, about 60 deg at ff_cold
+xrz    cz  OUT VSS rppd w=2u l=85u b=0                 $ about 11 kohm, left-half-plane zero near the output pole
 
 * wire estimates
 cw_x   X   VSS 20f   $ wire estimate

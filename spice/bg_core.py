@@ -3,7 +3,7 @@
 # bg_core.py   writes bg_core.sp, the 4:32 npn array
 # ==============================================================================
 #
-# Usage: python3 spice/bg_core.py [R2_UNITS R1_UNITS LENGTH]   (default 13 5 97.5u)
+# Usage: python3 spice/bg_core.py [R2_UNITS R1_UNITS WIDTH LENGTH]   (default 22 9 4u 90u)
 
 import os
 import sys
@@ -11,7 +11,7 @@ import sys
 SMALL, LARGE = 4, 32
 
 
-def netlist(r2_units, r1_units, length):
+def netlist(r2_units, r1_units, width, length):
     lines = ["* ==============================================================================",
              "* bg_core.sp   Brokaw npn array and emitter resistors",
              "* ==============================================================================",
@@ -29,12 +29,12 @@ def netlist(r2_units, r1_units, length):
         lines.append(f"xq2_{index:<2} C2 B E2 VSS npn13G2 Nx=1   $ {note}")
     lines += ["", f"* R2, {r2_units} unit segments in parallel"]
     for index in range(1, r2_units + 1):
-        note = "4u wide for 1/f noise, R2 sets 110 uA a side" if index == 1 else "unit segment"
-        lines.append(f"xr2_{index:<2} E2 VE VSS rppd w=4u l={length} b=0   $ {note}")
+        note = "R2 sets 200 uA a side, 4u wide for 1/f noise" if index == 1 else "unit segment"
+        lines.append(f"xr2_{index:<2} E2 VE VSS rppd w={width} l={length} b=0   $ {note}")
     lines += ["", f"* R1, {r1_units} unit segments in parallel"]
     for index in range(1, r1_units + 1):
         note = f"R1/R2 = {r2_units}/{r1_units}, flattest VBG over 0 to 125 C" if index == 1 else "unit segment"
-        lines.append(f"xr1_{index:<2} VE VSS VSS rppd w=4u l={length} b=0   $ {note}")
+        lines.append(f"xr1_{index:<2} VE VSS VSS rppd w={width} l={length} b=0   $ {note}")
     lines += ["",
               "* wire estimates",
               "cw_c1 C1 VSS 30f   $ wire estimate",
@@ -48,6 +48,9 @@ def netlist(r2_units, r1_units, length):
 
 
 if __name__ == "__main__":
-    r2_units, r1_units, length = (int(sys.argv[1]), int(sys.argv[2]), sys.argv[3]) if len(sys.argv) == 4 else (13, 5, "97.5u")
+    if len(sys.argv) == 5:
+        r2_units, r1_units, width, length = int(sys.argv[1]), int(sys.argv[2]), sys.argv[3], sys.argv[4]
+    else:
+        r2_units, r1_units, width, length = 22, 9, "4u", "90u"
     with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "bg_core.sp"), "w") as output:
-        output.write(netlist(r2_units, r1_units, length))
+        output.write(netlist(r2_units, r1_units, width, length))

@@ -18,8 +18,8 @@ xmpbb  nb   INP  tail VDD  sg13_hv_pmos w=3000u l=6u ng=60  $ matches xmpa
 * flicker noise otherwise dominates the amplifier at 1 kHz.
 xmna   na   na   sa   VSS  sg13_hv_nmos w=320u l=5u ng=32  $ 1600 um2 for 1/f, Vgs about 0.9 V
 xmnb   nb   na   sb   VSS  sg13_hv_nmos w=320u l=5u ng=32  $ matches xmna
-xrsa   sa   VSS  VSS  rppd w=4u l=61u b=0                   $ 4 kohm, gm*R about 4
-xrsb   sb   VSS  VSS  rppd w=4u l=61u b=0                   $ matches xrsa
+xrsa   sa   VSS  VSS  rppd w=8u l=122u b=0                  $ 4 kohm, gm*R about 4, 8u wide for 1/f
+xrsb   sb   VSS  VSS  rppd w=8u l=122u b=0                  $ matches xrsa
 
 * output stage
 xmn2   OUT  nb   VSS  VSS  sg13_hv_nmos w=30u l=1u ng=3    $ 390 uA near the load Vgs, offset under 0.1 mV

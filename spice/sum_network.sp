@@ -11,14 +11,14 @@
 * R_X2 are the values retuned once the blocks are joined.
 .param rsh     = 262
 .param r_f1    = 100k
-.param r_f2p   = 100.18k
-.param r_ia    = 19.258k
+.param r_f2p   = 100613
+.param r_ia    = 19019.8
 .param r_bgfix = 14.43k
 .param r_unit  = 44.64k
-.param r_x2    = 76690
-.param r_top   = 846.1
-.param r_mid   = 435.2
-.param r_bot   = 3718.7
+.param r_x2    = 75892.1
+.param r_top   = 835.7
+.param r_mid   = 446.707
+.param r_bot   = 3717.59
 
 * ------------------------------------------------------------------------------
 * VS divider and trim tap
@@ -26,9 +26,9 @@
 * VTAP is set about 10 mV below VBG on purpose. The units parked on VTAP load the
 * string and pull VS with the code, and this offset cancels the linear part, so
 * VO at 0 C stays within 4 mV from code 0 to 15.
-xrtop  VREFX VTAP VSS rppd w=8u l={r_top/rsh*8u} b=0    $ 8u wide for 1/f at 250 uA
-xrmid  VTAP  VS   VSS rppd w=8u l={r_mid/rsh*8u} b=0    $ 8u wide for 1/f at 250 uA
-xrbot  VS    VSS  VSS rppd w=8u l={r_bot/rsh*8u} b=0    $ 8u wide for 1/f at 250 uA
+xrtop  VREFX VTAP VSS rppd w=16u l={r_top/rsh*16u} b=0  $ 16u wide, its 1/f noise at 250 uA reaches VO
+xrmid  VTAP  VS   VSS rppd w=16u l={r_mid/rsh*16u} b=0  $ as xrtop
+xrbot  VS    VSS  VSS rppd w=16u l={r_bot/rsh*16u} b=0  $ as xrtop
 
 * ------------------------------------------------------------------------------
 * feedback and inputs
