@@ -20,8 +20,8 @@ xamp   vdd 0   p1  p2  x   vbg ib bg_amp
 .control
 tran 0.1u 300u
 let vbg_ramp_v = v(vbg)[length(v(vbg)) - 1]
-* R1 of bg_core is 1.27 kohm, so VE/R1 is the current of both sides
-let core_ua = 1e6 * (v(ve)[length(v(ve)) - 1]) / 1270
+* R1 of bg_core is about 655 ohm (9 segments of 5.9 kohm), so VE/R1 is the current of both sides
+let core_ua = 1e6 * (v(ve)[length(v(ve)) - 1]) / 655
 echo "vbg_ramp_v = $&vbg_ramp_v"
 echo "core_ramp_ua = $&core_ua"
 .endc

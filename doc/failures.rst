@@ -146,3 +146,59 @@ testbenches in ``benches/``. All are schematic.
    ngspice lists each device's total noise next to its parts (``_flicker``, ``_thermal``
    and others), and ``noise_share.py`` first added both, so every share was about half
    its size. It now keeps a device's total and drops its parts, with a test for it.
+
+5 Brokaw cell before drawing
+----------------------------
+
+The figures in this section are from ``signoff sim`` and ``signoff run`` of the
+schematic, at the corner named.
+
+5.1 Spot noise 24.15 nV/rtHz at ss_hot, first attempt
+   ``noise_share`` on range 2 gave the Brokaw core 20% of the output noise power, the
+   summer network 18% and ``bg_amp`` 12%. The core current was raised from 114 to 200 uA
+   a side (R2 from 13 to 22 unit segments) and the ``bg_amp`` collector loads were made
+   5.5 kohm at 1.1 V, so that the core's gain sits further above the amplifier's input
+   noise. Before the summer was retuned this gave 22.31 nV/rtHz. After the retune and
+   the new held codes (7 and 12, item 5.4), which give range 2 more bandgap weight, the
+   whole run gave 22.63 nV/rtHz at ss_hot, which misses the 22.5 nV/rtHz target. The
+   supply current at tt rose from 3.34 to 3.53 mA.
+
+5.2 Spot noise, second attempt
+   ``noise_share`` then showed flicker noise in the VS divider (``xrtop``, ``xrmid``,
+   ``xrbot``) of 40, 31 and 30 nV/rtHz at VO, and in the source resistors of the
+   ``sum_amp`` mirror. The divider resistors were widened from 8 to 16 um and the
+   source resistors from 4 to 8 um at the same values, which quarters and halves their
+   1/f noise power. The whole run gives 22.20 nV/rtHz at ss_hot (range 2), 17.08 at tt.
+   The widening moved VS by 1.5 mV through the resistor heads, so the summer was
+   retuned again.
+
+5.3 VBG rose 19 mV and bowed 8.1 mV at 200 uA a side
+   At the higher current density VBE rises by about VT ln 1.75 and its slope falls, so
+   R1/R2 = 13/5 gave too much PTAT term. R1/R2 = 22/9 (2.44) with 4 x 90 um segments
+   puts VBG at 1.048 V at 27 C with a bow of 1.33 mV over 0 to 125 C (``bg_temp``, tt).
+
+5.4 Held codes moved from 5 and 9 to 7 and 12
+   The new core bows with another shape, so ``make trim`` after the change picked codes
+   7 (0.0107 C) and 12 (0.0404 C). Neither is an end code. The summer was then retuned
+   so that VO at both ends of each range at tt equals its value before the change.
+
+5.5 Parallel MIM units broke the DC operating point
+   The Miller capacitor of ``bg_amp`` was first cut to 11 cap_cmim units of 30 x 30 um
+   (14.9 pF), which gives 60 deg at ff_cold. With them the whole circuit's operating
+   point failed at 0 C on tt (gmin and source stepping failed, then the transient
+   operating point stopped with "timestep too small"). Hand runs of the operating point
+   at tt, ss and ff and at 0, 27 and 125 C showed that every cap_cmim unit adds a node
+   that is joined to the circuit only through the model's 55 mohm series resistor, and
+   that two or more such nodes on the first-stage output make ngspice's Newton iteration
+   run into NaN, after which every fallback fails. The same capacitance as ideal
+   capacitors, or as one cap_cmim, converged at all nine points. Where a fallback did
+   converge, its VO could be 0.5 to 1.6 mV off the Newton solution. The capacitor is
+   now one 99.5 x 99.5 um plate (14.9 pF), and the layout draws it as one device. The
+   option ``rshunt=1e12`` also helped below 125 C but left the hot points failing, so it
+   is not used.
+
+5.6 Brokaw loop margin with a smaller Miller capacitor
+   With 14.9 pF and the old 8 kohm zero resistor the margin at ff_cold was 53 deg. A
+   sweep of the zero resistor on ``stab_bg``, made with the 11 units of item 5.5, gave 56.5, 59.5, 59.9 and 56.1 deg at 70,
+   80, 90 and 100 um of a 2 um rppd, and a second crossover above 4 MHz beyond 110 um.
+   With the single plate, 85 um (11 kohm) gives 59.9 deg at ff_cold, 66.5 at tt and 72.1 at ss_hot.

@@ -12,7 +12,7 @@ xamp  VDD VSS vs sum VO IB1 sum_amp
 
 * network
 * sum_network brings out the summing node (SUM, to INN) and the divider tap
-* (VS, about 0.73 VREFX, to INP). IB is its own 10 uA sink for the switch rail.
+* (VS, about 0.74 VREFX, to INP). IB is its own 10 uA sink for the switch rail.
 xnet  VDD VSS VREFX VIA VBG RANGE TRIM3 TRIM2 TRIM1 TRIM0 VO sum vs IB2 sum_network
 
 .ends curvature

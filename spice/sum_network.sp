@@ -35,15 +35,15 @@ xrbot  VS    VSS  VSS rppd w=16u l={r_bot/rsh*16u} b=0  $ as xrtop
 * ------------------------------------------------------------------------------
 xrf1   VO    SUM  VSS rppd w=4u l={r_f1/rsh*4u} b=0     $ 4u wide for 1/f
 xria   VIA   SUM  VSS rppd w=4u l={r_ia/rsh*4u} b=0     $ 4u wide for 1/f
-xrbg   VBG   SUM  VSS rppd w=4u l={r_bgfix/rsh*4u} b=0  $ fixed weight 4.9
+xrbg   VBG   SUM  VSS rppd w=4u l={r_bgfix/rsh*4u} b=0  $ fixed weight 6.93 on range 1
 
 * ------------------------------------------------------------------------------
 * range 2 branches
 * ------------------------------------------------------------------------------
-xrf2   VO    f2   VSS rppd w=4u l={r_f2p/rsh*4u} b=0    $ parallel feedback, Rf2 = 0.503 Rf1
+xrf2   VO    f2   VSS rppd w=4u l={r_f2p/rsh*4u} b=0    $ parallel feedback, Rf2 = 0.502 Rf1
 xsf2   f2 range_on SUM VSS sg13_hv_nmos w=80u l=0.5u ng=8  $ 90 ohm, 0.09% of the branch
 xrx2   VREFX x2   VSS rppd w=4u l={r_x2/rsh*4u} b=0     $ pedestal input of range 2
-xsx2   x2 range_on SUM VSS sg13_hv_nmos w=80u l=0.5u ng=8  $ 90 ohm, 0.11% of the branch
+xsx2   x2 range_on SUM VSS sg13_hv_nmos w=80u l=0.5u ng=8  $ 90 ohm, 0.12% of the branch
 
 * feedforward caps cancel the pole of the input pair gate at SUM
 xcf1   VO    SUM  cap_cmim w=32u l=32u                  $ about 1.5 pF across Rf1
@@ -54,6 +54,7 @@ xcf2   VO    f2   cap_cmim w=32u l=32u                  $ about 1.5 pF across th
 * ------------------------------------------------------------------------------
 * Each unit toggles between VBG and VTAP, so the code moves the curvature
 * weight and not the pedestal. Bit n holds 2^(3-n) series units of r_unit.
+* The weights are Rf1 over the unit string, on range 1; range 2 halves them.
 xsb3h  u3  t3_on  VBG  VSS sg13_hv_nmos w=160u l=0.5u ng=16  $ 45 ohm, 0.1% of 44.6k
 xsb3l  u3  t3_off VTAP VSS sg13_hv_nmos w=160u l=0.5u ng=16  $ 45 ohm, 0.1% of 44.6k
 xr3a   u3  SUM  VSS rppd w=2u l={r_unit/rsh*2u} b=0   $ bit 3, one unit, weight 2.24
