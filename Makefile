@@ -11,7 +11,10 @@ BENCHES  := lin_r1 lin_r2 noise settle supply current startup \
             stab_exc stab_ia stab_bg stab_sum bg_temp bg_nostart noise_ia noise_bg noise_share
 LIN      := build/signoff/paula.sim.lin_r1 build/signoff/paula.sim.lin_r2
 
-.PHONY: all test signoff pytest trim sweep review plot $(BENCHES)
+.PHONY: all test signoff pytest layout picture trim sweep review plot $(BENCHES)
+
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS      := build/layout/brokaw.gds
 
 # ------------------------------------------------------------------------------
 # Main job: whole circuit at tt on both ranges
@@ -26,9 +29,9 @@ all:
 # Tests: every configuration, then the own tests
 # ------------------------------------------------------------------------------
 
-test: signoff pytest
+test: layout signoff pytest
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -36,6 +39,23 @@ signoff:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# ------------------------------------------------------------------------------
+# Drawn Brokaw cell: Magic writes the GDS, then EXTBlock is added for rppd
+# ------------------------------------------------------------------------------
+
+layout: $(GDS)
+
+$(GDS): layout/brokaw.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/brokaw.tcl > magic.log 2>&1 \
+	  || { cat magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py build/layout/brokaw_magic.gds $@
+
+# small PNG of the drawn cell for the documents
+picture: $(GDS)
+	klayout -zz -rd gds=$(GDS) -rd png=doc/brokaw_layout.png -r layout/picture.py
 
 # ------------------------------------------------------------------------------
 # One bench at one corner (make noise CORNER=ss_hot)

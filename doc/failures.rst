@@ -192,13 +192,24 @@ schematic, at the corner named.
    that two or more such nodes on the first-stage output make ngspice's Newton iteration
    run into NaN, after which every fallback fails. The same capacitance as ideal
    capacitors, or as one cap_cmim, converged at all nine points. Where a fallback did
-   converge, its VO could be 0.5 to 1.6 mV off the Newton solution. The capacitor is
-   now one 99.5 x 99.5 um plate (14.9 pF), and the layout draws it as one device. The
-   option ``rshunt=1e12`` also helped below 125 C but left the hot points failing, so it
-   is not used.
+   converge, its VO could be 0.5 to 1.6 mV off the Newton solution. The option
+   ``rshunt=1e12`` helped below 125 C but left the hot points failing, so it is not
+   used. With ideal resistors in place of every rppd the same circuit converged at all
+   nine points in seconds, and removing only the rppd model's end-contact resistance
+   did the same, so the trouble lies in how those internal nodes and the MIM nodes
+   combine in the Newton start.
 
-5.6 Brokaw loop margin with a smaller Miller capacitor
+5.6 One Miller plate breaks MIM.g
+   A single 99.5 x 99.5 um plate converged everywhere, but the kit's rule MIM.g allows
+   at most 5625 um2 of MIM in one device. The capacitor is now two plates of
+   99.5 x 49.75 um with their top plates (and so the model's series-resistor nodes) on
+   cz, the node between the plates and the zero resistor, and their bottom plates on
+   X. In that orientation the whole ``signoff run`` converged at every corner and
+   mismatch sample without a transient fallback, with the same figures as the single
+   plate.
+
+5.7 Brokaw loop margin with a smaller Miller capacitor
    With 14.9 pF and the old 8 kohm zero resistor the margin at ff_cold was 53 deg. A
    sweep of the zero resistor on ``stab_bg``, made with the 11 units of item 5.5, gave 56.5, 59.5, 59.9 and 56.1 deg at 70,
    80, 90 and 100 um of a 2 um rppd, and a second crossover above 4 MHz beyond 110 um.
-   With the single plate, 85 um (11 kohm) gives 59.9 deg at ff_cold, 66.5 at tt and 72.1 at ss_hot.
+   With the two plates, 85 um (11 kohm) gives 59.9 deg at ff_cold, 66.5 at tt and 72.2 at ss_hot.

@@ -25,7 +25,10 @@ xmo    OUT X   VDD VDD sg13_hv_pmos w=80u l=2u ng=8    $ about 100 uA plus the l
 xmsink OUT ND  VSS VSS sg13_hv_nmos w=80u l=4u ng=10   $ 10 units of xmnd, 100 uA
 
 * Miller compensation
-xcc    X   cz  cap_cmim w=99.5u l=99.5u                $ 14.9 pF in one plate, about 60 deg at ff_cold
+* The top plates face cz. With them on X, the model's series-resistor nodes sat
+* on the high-impedance first-stage output and the operating point failed.
+xcc1   cz  X   cap_cmim w=99.5u l=49.75u               $ two 7.4 pF plates, 4950 um2 each under MIM.g; about 60 deg at ff_cold
+xcc2   cz  X   cap_cmim w=99.5u l=49.75u               $ as xcc1
 xrz    cz  OUT VSS rppd w=2u l=85u b=0                 $ about 11 kohm, left-half-plane zero near the output pole
 
 * wire estimates
