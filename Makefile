@@ -8,10 +8,10 @@ CORNER   ?= tt
 PYTHON   ?= python3
 SIM      := signoff sim $(CONFIG)
 BENCHES  := lin_r1 lin_r2 noise settle supply current startup \
-            stab_exc stab_ia stab_bg stab_sum bg_temp bg_nostart noise_ia noise_bg noise_share
+            stab_exc stab_ia stab_bg stab_sum bg_temp bg_nostart noise_ia noise_bg noise_share bg_dv
 LIN      := build/signoff/paula.sim.lin_r1 build/signoff/paula.sim.lin_r2
 
-.PHONY: all test signoff pytest layout picture trim sweep review plot $(BENCHES)
+.PHONY: all test signoff pytest layout picture trim sweep review plot crossings mismatch_ff $(BENCHES)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS      := build/layout/brokaw.gds
@@ -93,3 +93,40 @@ review:
 # VO against temperature and its nonlinearity, as a small PNG
 plot: all
 	$(PYTHON) benches/curve.py --plot doc/vo_curve.png $(LIN)
+
+# ------------------------------------------------------------------------------
+# Crossings of the supply and temperature ranges, outside CI
+# ------------------------------------------------------------------------------
+
+CROSSINGS := build/crossings
+MISMATCH  := build/mismatch_ff
+COMMA     := ,
+CROSS_RUNS = $(shell $(PYTHON) benches/crossings.py runs)
+
+# The table step fails on a run that gave no figure or on a missed limit, after
+# writing build/crossings/tables.rst.
+crossings:
+	rm -rf $(CROSSINGS)
+	$(PYTHON) benches/crossings.py config $(CROSSINGS)
+	signoff validate $(CROSSINGS)/crossings.toml
+	signoff validate $(CROSSINGS)/parts.toml
+	$(MAKE) --no-print-directory -j 2 $(addprefix $(CROSSINGS)/logs/,$(addsuffix .log,$(CROSS_RUNS)))
+	$(PYTHON) benches/crossings.py table $(CROSSINGS) $(CROSSINGS)/tables.rst
+
+# one run, logged as STUDY.BENCH.CORNER
+$(CROSSINGS)/logs/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CROSSINGS)/$(word 1,$(subst ., ,$*)).toml $(word 2,$(subst ., ,$*)) \
+	  --corner $(word 3,$(subst ., ,$*)) --samples 0 -j 1 --out $(CROSSINGS)/runs/$* \
+	  $(if $(findstring .startup.,$*),--at tramp=10u$(COMMA)1m) > $@.part 2>&1; \
+	  echo "signoff exit $$?" >> $@.part
+	@mv $@.part $@
+
+# 16 mismatch samples of both linearity rows at the locked ff_cold corner
+mismatch_ff:
+	rm -rf $(MISMATCH)
+	$(PYTHON) benches/crossings.py mismatch $(MISMATCH)/mismatch_ff.toml
+	signoff validate $(MISMATCH)/mismatch_ff.toml
+	signoff sim $(MISMATCH)/mismatch_ff.toml lin_r1 lin_r2 --samples 16 -j 2 --out $(MISMATCH)/runs \
+	  > $(MISMATCH)/sim.log 2>&1; echo "signoff exit $$?" >> $(MISMATCH)/sim.log
+	$(PYTHON) benches/crossings.py samples $(MISMATCH) $(MISMATCH)/tables.rst

@@ -103,6 +103,8 @@ make test     # signoff run on every configuration in signoff/, then pytest
 | `make sweep` | code search and 16-sample mismatch runs of both linearity testbenches, kept in `build/sweep` |
 | `make review` | the runs named by the design review (`doc/design_review.rst`) |
 | `make plot` | `make`, then `doc/vo_curve.png` |
+| `make crossings` | every block's shortest testbenches at the crossings of the supply and temperature ranges, and the kit cards one at a time (`doc/crossings.rst`) |
+| `make mismatch_ff` | 16 mismatch samples of both linearity testbenches at ff_cold (`doc/crossings.rst`) |
 
 ## 5 Open items
 
@@ -112,8 +114,10 @@ The parts below are not built yet and stand in `signoff/pending`.
 - The layout of the Brokaw cell (the whole level `brokaw`, see `layout/README.rst`), its
   configuration of kind analog and its extracted rows, so no figure is extracted yet.
 - The two planted circuit faults and the planted layout fault.
-- Full Monte Carlo records in `make sweep`, and the runs of each block at the crossings of
-  the ranges.
+- Full Monte Carlo records in `make sweep`.
+
+The untrimmed error misses 8 C where the rppd and npn13G2 cards sit at opposite corners,
+which are not sign-off corners (`make crossings`, `doc/crossings.rst`, section 4).
 
 PAULA has no clocked logic, so no logic testbench, reset test or OpenROAD flow applies.
 RANGE and TRIM are static levels buffered by sg13_hv inverters inside `sum_network`. The
@@ -130,4 +134,5 @@ layout exists yet for either check to judge, and the item stands in `signoff/pen
 | `doc/trim.rst` | code search table and the command that made it |
 | `doc/design_review.rst` | review findings, fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
+| `doc/crossings.rst` | blocks at the crossings of the supply and temperature ranges, and mismatch at ff_cold |
 | `layout/README.rst` | layout plan of the Brokaw cell |
