@@ -15,6 +15,7 @@ LIN      := build/signoff/paula.sim.lin_r1 build/signoff/paula.sim.lin_r2
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS      := build/layout/brokaw.gds
+ANNOTATED := build/extracted/brokaw_annotated.spice
 
 # ------------------------------------------------------------------------------
 # Main job: whole circuit at tt on both ranges
@@ -31,7 +32,7 @@ all:
 
 test: layout signoff pytest
 
-signoff: layout
+signoff: layout $(ANNOTATED)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -44,7 +45,7 @@ pytest:
 # Drawn Brokaw cell: Magic writes the GDS, then EXTBlock is added for rppd
 # ------------------------------------------------------------------------------
 
-layout: $(GDS)
+layout: $(GDS) $(ANNOTATED)
 
 $(GDS): layout/brokaw.tcl layout/extblock.py
 	rm -rf build/layout
@@ -52,6 +53,11 @@ $(GDS): layout/brokaw.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/brokaw.tcl > magic.log 2>&1 \
 	  || { cat magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/brokaw_magic.gds $@
+
+# schematic devices with the extracted wiring capacitance, for the whole circuit
+$(ANNOTATED): $(GDS) layout/annotate.py spice/brokaw.sp spice/bg_core.sp spice/bg_amp.sp spice/bg_cascode.sp spice/bg_startup.sp
+	signoff extract signoff/brokaw.toml brokaw
+	$(PYTHON) layout/annotate.py build/extracted/brokaw.spice $@
 
 # small PNG of the drawn cell for the documents
 picture: $(GDS)

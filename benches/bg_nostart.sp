@@ -13,7 +13,7 @@ vdd    vdd 0 pwl(0 0 {tramp} {vdd})
 .include bg_fixture.sp
 
 * the level brokaw without bg_startup
-xcore  c1  c2  vbg ve  0   bg_core
+xcore  c1  c2  vbg ve  e2  0   bg_core
 xcasc  vdd 0   vbg p1  p2  c1  c2  ib bg_cascode
 xamp   vdd 0   p1  p2  x   vbg ib bg_amp
 

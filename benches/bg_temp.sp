@@ -19,7 +19,7 @@ rtemp  temperature 0 1meg
 .control
 dc temp 0 125 1
 let vce1 = v(xbg.c1) - v(xbg.ve)
-let vce2 = v(xbg.c2) - v(xbg.xcore.e2)
+let vce2 = v(xbg.c2) - v(xbg.e2)
 wrdata bg_temp.txt v(temperature) v(vbg) v(xbg.ve) v(xbg.c1) v(xbg.c2) vce1 vce2
 
 * figures only in the working state; index 27 is 27 C

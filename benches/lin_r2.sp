@@ -10,6 +10,6 @@ vdd vdd 0 {vdd}
 
 .control
 dc temp 0 125 1
-wrdata lin_r2.txt v(vo) v(xdut.vbg) i(vdd) v(xdut.xbg.c1) v(xdut.xbg.ve) v(xdut.xbg.c2) v(xdut.xbg.xcore.e2)
+wrdata lin_r2.txt v(vo) v(xdut.vbg) i(vdd) v(xdut.xbg.c1) v(xdut.xbg.ve) v(xdut.xbg.c2) v(xdut.xbg.e2)
 .endc
 .end

@@ -16,6 +16,6 @@ rramp  ramp_time 0 1meg
 
 .control
 run
-wrdata startup.txt v(vo) v(xdut.vbg) v(temperature) v(ramp_time) v(xdut.xbg.c1) v(xdut.xbg.ve) v(xdut.xbg.c2) v(xdut.xbg.xcore.e2)
+wrdata startup.txt v(vo) v(xdut.vbg) v(temperature) v(ramp_time) v(xdut.xbg.c1) v(xdut.xbg.ve) v(xdut.xbg.c2) v(xdut.xbg.e2)
 .endc
 .end

@@ -31,13 +31,4 @@ xcc1   cz  X   cap_cmim w=99.5u l=49.75u               $ two 7.4 pF plates, 4950
 xcc2   cz  X   cap_cmim w=99.5u l=49.75u               $ as xcc1
 xrz    cz  OUT VSS rppd w=2u l=85u b=0                 $ about 11 kohm, left-half-plane zero near the output pole
 
-* wire estimates
-cw_x   X   VSS 20f   $ wire estimate
-cw_y   Y   VSS 10f   $ wire estimate
-cw_s   S   VSS 10f   $ wire estimate
-cw_p1  P1  VSS 30f   $ wire estimate
-cw_p2  P2  VSS 30f   $ wire estimate
-cw_out OUT VSS 50f   $ wire estimate
-cw_ib  IB  VSS 20f   $ wire estimate
-
 .ends bg_amp

@@ -12,9 +12,4 @@ xmdg   G   G   VBG VSS sg13_hv_nmos w=2u  l=1u ng=1   $ 1/20 of a cascode, so th
 xmc1   P1  G   C1  VSS sg13_hv_nmos w=40u l=1u ng=20  $ 20 units of xmdg at 200 uA, same density
 xmc2   P2  G   C2  VSS sg13_hv_nmos w=40u l=1u ng=20  $ matches xmc1
 
-* wire estimates
-cw_g   G   VSS 20f   $ wire estimate
-cw_c1  C1  VSS 20f   $ wire estimate
-cw_c2  C2  VSS 20f   $ wire estimate
-
 .ends bg_cascode

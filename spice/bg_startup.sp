@@ -8,7 +8,4 @@ xmpu   SU  VSS VDD VDD sg13_hv_pmos w=1u l=80u ng=1   $ about 1.5 uA, the only c
 xmdet  SU  VBG VSS VSS sg13_hv_nmos w=4u l=1u  ng=1   $ releases near VBG = Vth + 0.1 V
 xmkick X   SU  VSS VSS sg13_hv_nmos w=2u l=1u  ng=1   $ holds the first stage low, so the output rises
 
-* wire estimates
-cw_su  SU  VSS 10f   $ wire estimate
-
 .ends bg_startup

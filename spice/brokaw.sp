@@ -11,7 +11,7 @@
 * between the amplifier output and the bases of the drawn cell.
 .subckt brokaw VDD VSS VBG VB IB
 
-xcore  c1  c2  VB  ve  VSS bg_core
+xcore  c1  c2  VB  ve  e2  VSS bg_core
 xcasc  VDD VSS VBG p1  p2  c1  c2  IB bg_cascode
 xamp   VDD VSS p1  p2  x   VBG IB bg_amp
 xstart VDD VSS VBG x   bg_startup
