@@ -17,9 +17,12 @@ Brokaw bandgap voltage and to VREFX. The bandgap's own curvature cancels the qua
 of the element, and a 4-bit code per range sets its weight. The circuit is built on IHP
 SG13G2 with sg13_hv MOS devices, npn13G2 and rppd resistors.
 
-Every figure in this datasheet comes from schematic simulation with estimated wire loads,
-in the testbench named beside it. No layout is drawn yet, so no figure is extracted and no
-area is given.
+The Brokaw cell is drawn (``layout/README.rst``). Every whole-circuit figure in this
+datasheet comes from a simulation of the schematic blocks with estimated wire loads and
+of the Brokaw cell as its schematic devices with the wiring capacitance extracted from
+its layout, in the testbench named beside it. Figures of the Brokaw cell alone
+(``signoff/brokaw.toml``) are from its extracted layout. The drawn cell measures
+217.8 x 444.0 um (96 685 um2). The area of the whole circuit is not given yet.
 
 2 Pins
 ------
@@ -42,8 +45,8 @@ VO              output    0.5 V plus S·T into 10 pF and 100 kohm
 --------
 
 Each block is one hand-written subcircuit in ``spice/``. Leaf cells hold only devices and
-levels hold only instances. The whole circuit draws 3.34 mA at tt, 3.3 V and 27 C with the
-excitation included (``current`` testbench, schematic).
+levels hold only instances. The whole circuit draws 3.53 mA at tt, 3.3 V and 27 C with the
+excitation included (``current`` testbench, ``signoff run signoff/paula.toml``).
 
 =============== ======= ==============================================================
 Cell            Kind    Content
@@ -54,8 +57,8 @@ Cell            Kind    Content
 ``ia_amp``      leaf    two-stage amplifier, 24000 um2 PMOS input devices at 100 uA
 ``ia_network``  leaf    nine equal 1 kohm rppd units, gain 5
 ``ia``          level   two ``ia_amp`` and the network
-``bg_core``     leaf    4:32 npn13G2 array, R1/R2 = 13/5 from one rppd unit
-``bg_amp``      leaf    rppd collector loads, NMOS pair, PMOS output, Miller capacitor
+``bg_core``     leaf    4:32 npn13G2 array, R1/R2 = 22/9 from one rppd unit
+``bg_amp``      leaf    rppd collector loads, NMOS pair, PMOS output, two 7.4 pF Miller plates
 ``bg_cascode``  leaf    NMOS collector cascodes, gate at VBG plus one VGS
 ``bg_startup``  leaf    pulls the amplifier's first stage low until VBG rises
 ``brokaw``      level   the four above
@@ -66,8 +69,9 @@ Cell            Kind    Content
 ``paula``       level   the whole circuit
 =============== ======= ==============================================================
 
-The Brokaw core carries about 114 uA a side: ``bg_temp`` gives VE = 0.290 V across
-R1 = 1.27 kohm at tt (schematic), and VBG = 1.045 V.
+The Brokaw core carries about 200 uA a side: ``bg_temp`` gives VE = 0.276 V across
+R1 = 0.66 kohm at tt and VBG = 1.048 V (``signoff sim signoff/brokaw.toml bg_temp``,
+extracted cell, which gives the same DC figures as the schematic).
 
 4 Curvature stage
 -----------------
@@ -89,7 +93,7 @@ string and this offset cancels the linear part of that pull.
 The switches are sg13_hv NMOS devices whose on-resistance is under 0.2% of the branch
 they carry. Their gates run from a rail of three PMOS diodes fed from a bias current,
 so the on-resistance does not follow VDD. The ``supply`` testbench shows the result: VO
-moves 0.023 C on range 1 and 0.025 C on range 2 across 3.0 to 3.6 V at tt (schematic). RANGE and TRIM pass through one inverter
+moves about 0.03 C on range 1 across 3.0 to 3.6 V (``signoff run``). RANGE and TRIM pass through one inverter
 on VDD and then an inverter pair on the rail.
 
 5 Trim

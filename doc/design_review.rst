@@ -133,3 +133,96 @@ held for it.
        ramps at 0 C and 125 C at every corner.
      - At ff, 3.6 V, 125 C the largest VCE is 0.681 V (10 us ramp) and 0.679 V (1 ms).
        The worst over all 16 runs is 0.813 V (ff, 0 C, 10 us) against 1.2 V.
+
+3 Review of the drawn Brokaw cell
+---------------------------------
+
+A reading of the landed netlists, of the waveforms of a whole ``signoff run`` and of runs
+at more corners raised the cases below before the cell was drawn. Each entry gives the
+fix and the run that covers it. Whole-circuit figures are from ``signoff run
+signoff/paula.toml`` with the Brokaw cell as its schematic devices and its extracted
+wiring capacitance, and cell figures from ``signoff run signoff/brokaw.toml`` on Magic's
+extraction, unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 13
+     - Spot noise 24.15 nV/rtHz at ss_hot on range 2 against 25, a 3.4% margin, with the
+       output still in its 1/f region near 1 kHz.
+     - moderate
+     - Core current from 114 to 200 uA a side (R1/R2 = 22/9), ``bg_amp`` loads 5.5 kohm at
+       1.1 V, VS divider widened to 16 um and ``sum_amp`` source resistors to 8 um, summer
+       retuned, codes 7 and 12 (``doc/failures.rst``, 5.1 to 5.4).
+     - ``spot_nv`` 22.20 nV/rtHz at ss_hot, 17.08 at tt. The first attempt gave 22.63 and
+       the second 22.20, against a 22.5 target. Supply current at tt 3.53 mA against the
+       3.6 mA allowed for the repair.
+   * - 14
+     - The 58 pF Miller capacitor of ``bg_amp`` (200 x 200 um) was about two thirds of the
+       cell's device area while the loop had 82 to 91 deg of margin.
+     - moderate
+     - 14.9 pF as two 99.5 x 49.75 um plates (MIM.g) with their top plates on the zero
+       resistor's node, zero resistor 11 kohm (``doc/failures.rst``, 5.5 to 5.7).
+     - ``pm_bandgap_drawn`` 58.9 deg at ff_cold on the extracted cell, 65.8 at tt;
+       ``pm_bandgap`` 58.5 deg at ff_cold in the whole circuit. Start-up rows met: largest
+       ``vo_us`` 9.3 us, ``vce_max_v`` 0.829 V.
+   * - 15
+     - The comment beside ``r_bgfix`` gave a fixed weight of 4.9, but Rf1/r_bgfix is 6.93.
+     - minor
+     - Every weight comment in ``sum_network`` was checked against its values and mended.
+     - Reading of ``spice/sum_network.sp``.
+   * - 16
+     - Capacitance-only extraction hides the emitter-path wiring resistance (review item 11).
+     - serious
+     - E2, VE and R1-return straps drawn wide with via arrays.
+     - ``layout/README.rst``, section 3: 0.172, 0.140 and 0.093 ohm typical, 0.230, 0.216
+       and 0.126 ohm at the kit's maxima, each under 0.3 ohm, computed from the geometry.
+   * - 17
+     - VSS shared between R1's foot and the amplifier currents (review item 12).
+     - moderate
+     - R1's return, the core's substrate ties and the periphery's VSS each reach the VSS
+       pin on their own strap.
+     - ``layout/README.rst``, section 3; LVS match of the drawn cell.
+   * - 18
+     - The locked row needs ``cell = "brokaw"`` with the loop broken at the bases
+       (review item 14).
+     - minor
+     - Pin VB brought out of ``brokaw``; ``stab_bg``, ``bg_temp``, ``noise_bg`` and
+       ``paula.sp`` use the five-pin cell; ``signoff/brokaw.toml`` written first.
+     - ``signoff run signoff/brokaw.toml`` on the schematic before drawing: 84.2 deg at
+       ff_cold before the repairs, 59.9 after. SIGNOFF PASS on the drawn cell.
+   * - 19
+     - At the crossings where the rppd and npn13G2 cards sit at opposite corners, VBG
+       spreads 26 mV and the untrimmed error reaches 14.7 C (range 1), 19.1 C (range 2)
+       and 16.7 C after start-up, against 8 C.
+     - serious for the untrimmed error only
+     - Not fixed. A VBE-difference input to the summer, which cancels IS and the sheet
+       resistance, is proposed with a study testbench (``bg_dv``). The case stands in
+       ``signoff/pending``.
+     - ``make crossings`` (``doc/crossings.rst``): every other row holds at all eight
+       crossings (nonlinearity at most 0.038 and 0.182 C, margins at least 55 deg, VCE at
+       most 0.815 V). ``make mismatch_ff``: 16 samples at ff_cold give 0.044 C and
+       0.174 C against 0.08 and 0.2 C.
+   * - 20
+     - With Magic's flat extraction of the cell in the whole circuit, ngspice finds no
+       operating point at tt and ff_cold.
+     - serious
+     - The whole-circuit testbenches use the schematic devices of the cell with every
+       extracted wiring capacitor (``layout/annotate.py``); the cell alone keeps Magic's
+       extraction (``doc/failures.rst``, 6.1).
+     - Whole ``signoff run`` converges at every corner and sample with no transient
+       fallback; the annotation keeps 2.76 of Magic's 4.59 pF.
+   * - 21
+     - Once the layout exists, the pending reason of the kit-rule script (no layout yet)
+       is no longer true (review item 13).
+     - moderate
+     - The row keeps its true reason: signoff's drc runs the kit deck whose front-end
+       part holds LU.b and whose back-end part holds the wide-line spacing rules, and the
+       project writes no second checker of a check that signoff makes.
+     - ``signoff/pending`` read; the drawn cell's DRC passes that deck.

@@ -213,3 +213,28 @@ schematic, at the corner named.
    sweep of the zero resistor on ``stab_bg``, made with the 11 units of item 5.5, gave 56.5, 59.5, 59.9 and 56.1 deg at 70,
    80, 90 and 100 um of a 2 um rppd, and a second crossover above 4 MHz beyond 110 um.
    With the two plates, 85 um (11 kohm) gives 59.9 deg at ff_cold, 66.5 at tt and 72.2 at ss_hot.
+
+6 Drawn Brokaw cell
+-------------------
+
+6.1 No operating point with the flat extracted cell
+   With Magic's extraction of ``brokaw`` in the whole circuit, ``lin_r1`` and ``lin_r2``
+   failed at tt and ff_cold and ``noise`` at ss_hot ("Transient op failed, timestep too
+   small"), while the cell alone (``stab_bg``, ``bg_temp``) converged at every corner.
+   Hand runs of the whole circuit's operating point at tt, ss and ff and at 0, 27 and
+   125 C failed at six of nine points. Dropping the floating rppd body nodes, deleting
+   the 28 dummy units, merging the parallel R1 and R2 segments, and the options
+   ``rshunt``, ``gmin``, ``gminfactor``, ``noopiter``, ``pivrel`` and ``optran`` each left
+   three or more points failing, and at ss 0 C one run settled in a false state with VO
+   at 0.15 V. A transient from a supply ramp reached the working state, but ngspice
+   cannot start a DC sweep from it. The extraction is capacitance only, so its DC
+   equations differ from the schematic's only in junction areas, split fingers and
+   device order. The whole-circuit testbenches therefore use the schematic devices of
+   the cell with the extracted wiring capacitance (``layout/annotate.py``), with which
+   the whole ``signoff run`` converges without a transient fallback. The cell alone is
+   still simulated from Magic's own extraction.
+
+6.2 EXTBlock too close in the resistor bank
+   With the rppd generator's default segment spacing of 0.48 um, the EXTBlock that
+   ``layout/extblock.py`` grows 0.18 um around each segment left 0.12 um between
+   neighbours against 0.31 um (EXTB.b). The bank is drawn with ``res_spacing 0.7``.
