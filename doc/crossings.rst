@@ -33,7 +33,10 @@ The crossing corners are listed in Table 1.
    ============= === === === === ======= =====
 
 Every figure in this document comes from schematic simulation with estimated wire loads, at
-the held curvature codes 7 (range 1) and 12 (range 2).
+the held curvature codes 7 (range 1) and 12 (range 2). The generated configuration lists
+the Brokaw cell as its schematic, without the drawn cell's wiring capacitance, and the
+tables are from a run of ``make crossings`` and ``make mismatch_ff`` on the circuit as it
+now stands.
 
 2 Method
 --------
@@ -463,10 +466,10 @@ Table 17 compares the worst figures with those of the present circuit.
    startup_state               ≤ 8 C    16.71 at ss_rcbcs_hot  1.254 at ff_rcwcs_cold
    r1_nonlinearity             ≤ 0.08 C 0.0328 at ff_bcs_3v6   0.0223 at ff_bcs_3v6
    r2_nonlinearity             ≤ 0.2 C  0.1820 at ss_rcbcs_3v0 0.1120 at ff_bcs_3v6
-   r1_nonlinearity_mismatch    ≤ 0.08 C 0.0440 at sample 15    0.0289
-   r2_nonlinearity_mismatch    ≤ 0.2 C  0.1738 at sample 15    0.1312
-   lin_r1.error_c over samples no row   20.48 at sample 5      6.670 at sample 9
-   lin_r2.error_c over samples no row   26.27 at sample 5      8.753 at sample 9
+   r1_nonlinearity_mismatch    ≤ 0.08 C 0.0445 at sample 15    0.0289
+   r2_nonlinearity_mismatch    ≤ 0.2 C  0.1746 at sample 15    0.1312
+   lin_r1.error_c over samples no row   20.31 at sample 5      6.670 at sample 9
+   lin_r2.error_c over samples no row   26.11 at sample 5      8.753 at sample 9
    =========================== ======== ====================== ======================
 
 With VC the untrimmed error stays within 1.5 C at every corner and pairing, and the held
@@ -503,11 +506,11 @@ The verdicts of both mismatch rows are given in Table 18.
    ======================== =============== ======== ====== ========= ======
    Row                      Figure          Limit    Worst  Where     Status
    ======================== =============== ======== ====== ========= ======
-   r1_nonlinearity_mismatch lin_r1.nonlin_c ≤ 0.08 C 0.0440 sample 15 met
-   r2_nonlinearity_mismatch lin_r2.nonlin_c ≤ 0.2 C  0.1738 sample 15 met
+   r1_nonlinearity_mismatch lin_r1.nonlin_c ≤ 0.08 C 0.0445 sample 15 met
+   r2_nonlinearity_mismatch lin_r2.nonlin_c ≤ 0.2 C  0.1746 sample 15 met
    ======================== =============== ======== ====== ========= ======
 
-Both rows hold. Range 2 reaches 0.174 C against 0.2 C, where ff_bcs_3v6, with the cards and
+Both rows hold. Range 2 reaches 0.175 C against 0.2 C, where ff_bcs_3v6, with the cards and
 supply of ff_cold and no mismatch, gives 0.140 C (Table 15). The figures of every sample are
 given in Table 19.
 
@@ -516,27 +519,27 @@ given in Table 19.
    ====== =============== ============== ============== =============== ============== ============== ================
    Sample lin_r1.nonlin_c lin_r1.error_c lin_r1.vo_0c_v lin_r2.nonlin_c lin_r2.error_c lin_r2.vo_0c_v lin_r2.vce_max_v
    ====== =============== ============== ============== =============== ============== ============== ================
-   1      0.0250          11.74          0.5911         0.1158          15.10          0.5525         0.7933
-   2      0.0294          8.741          0.5686         0.1337          11.20          0.5392         0.8131
-   3      0.0436          0.7232         0.4973         0.1650          1.179          0.4979         0.8036
-   4      0.0417          1.222          0.4959         0.1647          2.082          0.4965         0.8076
-   5      0.0192          20.48          0.6580         0.1063          26.27          0.5907         0.7966
-   6      0.0282          10.04          0.5801         0.1249          12.78          0.5461         0.8048
-   7      0.0255          10.14          0.5802         0.1177          12.96          0.5462         0.8072
-   8      0.0188          17.66          0.6363         0.1056          22.72          0.5784         0.7960
-   9      0.0185          15.50          0.6198         0.1010          19.96          0.5688         0.8089
-   10     0.0309          7.681          0.5602         0.1358          9.722          0.5341         0.7944
-   11     0.0344          7.044          0.5566         0.1480          9.083          0.5330         0.8025
-   12     0.0361          0.6142         0.4992         0.1519          1.069          0.4988         0.7941
-   13     0.0368          3.465          0.5302         0.1535          4.210          0.5168         0.8037
-   14     0.0232          14.00          0.6080         0.1164          18.10          0.5625         0.8007
-   15     0.0440          1.816          0.4917         0.1738          2.841          0.4940         0.8007
-   16     0.0353          4.988          0.5419         0.1448          6.080          0.5233         0.8023
+   1      0.0252          11.66          0.5904         0.1161          14.98          0.5520         0.7933
+   2      0.0282          9.137          0.5714         0.1312          11.68          0.5408         0.8131
+   3      0.0439          0.9057         0.4964         0.1661          1.368          0.4976         0.8036
+   4      0.0406          0.5605         0.5027         0.1621          1.317          0.5003         0.8076
+   5      0.0204          20.31          0.6570         0.1088          26.11          0.5904         0.7966
+   6      0.0272          10.33          0.5829         0.1227          13.15          0.5477         0.8048
+   7      0.0257          10.29          0.5807         0.1184          13.17          0.5463         0.8072
+   8      0.0183          17.76          0.6371         0.1046          22.85          0.5791         0.7960
+   9      0.0187          15.58          0.6213         0.1013          20.03          0.5699         0.8089
+   10     0.0307          8.178          0.5652         0.1349          10.29          0.5369         0.7944
+   11     0.0335          7.404          0.5591         0.1461          9.533          0.5343         0.8025
+   12     0.0366          0.7279         0.4982         0.1531          1.244          0.4983         0.7941
+   13     0.0366          3.863          0.5341         0.1531          4.682          0.5190         0.8037
+   14     0.0245          14.38          0.6126         0.1188          18.47          0.5650         0.8007
+   15     0.0445          2.086          0.4897         0.1746          3.172          0.4929         0.8007
+   16     0.0353          4.915          0.5416         0.1448          5.999          0.5231         0.8023
    ====== =============== ============== ============== =============== ============== ============== ================
 
 The untrimmed error is no mismatch row of the specification, because the function rows are
 judged at the corners alone, so it is recorded here against the 8 C of those rows. It exceeds
-8 C in 8 of the 16 samples on range 1 and in 10 on range 2, and reaches 20.5 C and 26.3 C at
+8 C in 9 of the 16 samples on range 1 and in 10 on range 2, and reaches 20.3 C and 26.1 C at
 sample 5. Its cause is that of section 4, the IS mismatch of the core units reaching VO through
 the bandgap weight, and the fix of section 4.3 reduces it.
 

@@ -207,8 +207,8 @@ extraction, unless another command is named.
        ``signoff/pending``.
      - ``make crossings`` (``doc/crossings.rst``): every other row holds at all eight
        crossings (nonlinearity at most 0.038 and 0.182 C, margins at least 55 deg, VCE at
-       most 0.815 V). ``make mismatch_ff``: 16 samples at ff_cold give 0.044 C and
-       0.174 C against 0.08 and 0.2 C.
+       most 0.815 V). ``make mismatch_ff``: 16 samples at ff_cold give 0.045 C and
+       0.175 C against 0.08 and 0.2 C.
    * - 20
      - With Magic's flat extraction of the cell in the whole circuit, ngspice finds no
        operating point at tt and ff_cold.
