@@ -21,7 +21,7 @@ ANNOTATED := build/extracted/brokaw_annotated.spice
 # Main job: whole circuit at tt on both ranges
 # ------------------------------------------------------------------------------
 
-all:
+all: layout
 	$(SIM) lin_r1 --corner tt --samples 0
 	$(SIM) lin_r2 --corner tt --samples 0
 	$(PYTHON) benches/curve.py $(LIN)
@@ -67,7 +67,7 @@ picture: $(GDS)
 # One bench at one corner (make noise CORNER=ss_hot)
 # ------------------------------------------------------------------------------
 
-$(BENCHES):
+$(BENCHES): layout
 	$(SIM) $@ --corner $(CORNER) --samples 0
 
 # ------------------------------------------------------------------------------
@@ -75,18 +75,18 @@ $(BENCHES):
 # ------------------------------------------------------------------------------
 
 # curvature code search over all 16 codes at tt
-trim:
+trim: layout
 	$(PYTHON) benches/trim.py
 
 # code search and mismatch runs, kept with their failures in build/sweep
-sweep:
+sweep: layout
 	mkdir -p build/sweep
 	-$(PYTHON) benches/trim.py 2>&1 | tee build/sweep/trim.log
 	-$(SIM) lin_r1 --corner tt --samples 16 2>&1 | tee build/sweep/lin_r1_mismatch.log
 	-$(SIM) lin_r2 --corner tt --samples 16 2>&1 | tee build/sweep/lin_r2_mismatch.log
 
 # runs named by the design review
-review:
+review: layout
 	mkdir -p build/review
 	$(SIM) bg_temp --samples 0 2>&1 | tee build/review/bg_temp.log
 	$(SIM) supply --corner tt --samples 0 --at code=0,15 2>&1 | tee build/review/supply_codes.log
