@@ -12,7 +12,7 @@ import re
 import sys
 import tomllib
 
-from measure import MeasureError
+from measure import NUMBER, MeasureError, sim_line
 
 PROJECT = "signoff/paula.toml"
 LIMITS = "signoff/paula.limits.toml"
@@ -68,11 +68,7 @@ FIGURES = {
     "bg_dv":    ["vbg_27_v", "vbg_bow_r1_mv", "dv_27_mv", "dv_bow_r1_mv"],
 }
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RUN_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=[^ :]+)*): (?P<rest>.*)$")
 ROW_LINE = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<rest>.*)$")
-FIGURE = re.compile(rf"^(?P<name>\w+)=(?P<value>{NUMBER})$")
-FIGURE_START = re.compile(r"^\w+=")
 POST_LINE = re.compile(rf"^(?P<name>\w+) = (?P<value>{NUMBER})$")
 EXIT_LINE = re.compile(r"^signoff exit (?P<code>\d+)$")
 VERDICTS = {"met on the schematic": "met", "missed on the schematic": "missed"}
@@ -220,17 +216,15 @@ def parse_log(text):
         if row:
             rows[row["row"]] = VERDICTS.get(row["status"], row["status"])
             continue
-        run = RUN_LINE.match(line)
-        if not run or run["bench"] not in FIGURES:
+        run = sim_line(line)
+        if not run or run[0] not in FIGURES:
             continue
-        key = (run["bench"], run["corner"], run["at"].strip().partition("=")[2])
-        if not FIGURE_START.match(run["rest"]):
-            errors[key] = run["rest"]
+        bench, where, at, found = run
+        key = (bench, where, " ".join(at.values()))
+        if found is None:
+            errors[key] = line.partition(": ")[2]
             continue
-        items = [FIGURE.match(item) for item in run["rest"].split(", ")]
-        if not all(items):
-            raise MeasureError(f"cannot read the figures of '{line[:80]}'")
-        figures[key] = {item["name"]: float(item["value"]) for item in items}
+        figures[key] = found
     if code is None:
         raise MeasureError("the log has no exit line, so the run did not finish")
     return figures, rows, errors, code

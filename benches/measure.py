@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy
@@ -187,6 +188,32 @@ def spot(frequency, density, at):
     if not frequency[0] <= at <= frequency[-1]:
         raise MeasureError(f"{at:g} Hz lies outside the sweep")
     return float(numpy.exp(numpy.interp(math.log(at), numpy.log(frequency), numpy.log(density))))
+
+
+# ------------------------------------------------------------------------------
+# Result lines of signoff sim
+# ------------------------------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SIM_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<at>(?: \w+=[^ :]+)*): (?P<rest>.*)$")
+SIM_FIGURE = re.compile(rf"^(?P<name>\w+)=(?P<value>{NUMBER})$")
+
+
+def sim_line(line):
+    """Bench, corner, --at settings and figures of one result line, or None for another line.
+
+    The figures are None where the run printed an error in their place."""
+    match = SIM_LINE.match(line.strip())
+    if not match:
+        return None
+    at = dict(item.split("=", 1) for item in match["at"].split())
+    rest = match["rest"]
+    if not re.match(r"^\w+=", rest):
+        return match["bench"], match["corner"], at, None
+    items = [SIM_FIGURE.match(item) for item in rest.split(", ")]
+    if not all(items):
+        raise MeasureError(f"cannot read the figures of '{line.strip()[:80]}'")
+    return match["bench"], match["corner"], at, {item["name"]: float(item["value"]) for item in items}
 
 
 # ------------------------------------------------------------------------------

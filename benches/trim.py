@@ -6,35 +6,31 @@
 # runs each linearity bench at tt for codes 0 to 15 through signoff sim and prints
 # the table and the code of least endpoint nonlinearity for each range.
 
-import re
 import subprocess
 import sys
 
-from measure import MeasureError
+from measure import MeasureError, sim_line
 
 CODES = range(16)
 CONFIG = "signoff/paula.toml"
-LINE = re.compile(r"^(?P<bench>\w+) tt code=(?P<code>[0-9.]+): (?P<figures>.*)$")
-FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>[-+0-9.eE]+)$")
 
 
 def parse(text, bench):
     """Figures per code from the output of signoff sim; every code must carry nonlin_c."""
     table = {}
     for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if not match or match["bench"] != bench:
+        parsed = sim_line(line)
+        if not parsed or parsed[0] != bench or parsed[1] != "tt" or "code" not in parsed[2]:
             continue
-        code = float(match["code"])
+        _, _, at, figures = parsed
+        try:
+            code = float(at["code"])
+        except ValueError:
+            raise MeasureError(f"{bench}: code {at['code']} is not a number") from None
         if code != int(code) or int(code) not in CODES:
-            raise MeasureError(f"{bench}: code {match['code']} is not one of 0 to 15")
-        figures = {}
-        for item in match["figures"].split(", "):
-            found = FIGURE.match(item)
-            if not found:
-                raise MeasureError(f"{bench}: cannot read '{item}'")
-            figures[found["name"]] = float(found["value"])
-        table[int(code)] = figures
+            raise MeasureError(f"{bench}: code {at['code']} is not one of 0 to 15")
+        if figures is not None:
+            table[int(code)] = figures
     missing = [code for code in CODES if "nonlin_c" not in table.get(code, {})]
     if missing:
         raise MeasureError(f"{bench}: no nonlinearity for codes {missing}")

@@ -214,3 +214,23 @@ def test_reading_refuses_missing_and_garbled_tables(tmp_path):
     path.write_text("0 1 1 5\n1 2 2 6\n")
     with pytest.raises(measure.MeasureError):
         measure.real_vectors(str(path), 2)
+
+
+# ------------------------------------------------------------------------------
+# Result lines of signoff sim
+# ------------------------------------------------------------------------------
+
+def test_sim_line_reads_bench_corner_settings_and_figures():
+    bench, corner, at, figures = measure.sim_line("startup ss_hot tramp=10u: vo_us=5.837, error_c=-6.4")
+    assert (bench, corner, at) == ("startup", "ss_hot", {"tramp": "10u"})
+    assert figures == {"vo_us": pytest.approx(5.837), "error_c": pytest.approx(-6.4)}
+
+
+def test_sim_line_gives_no_figures_for_an_error_and_none_for_other_lines():
+    assert measure.sim_line("lin_r1 tt: ngspice: Error: timestep too small")[3] is None
+    assert measure.sim_line("row r1_nonlinearity, met on the schematic: 0.01 C") is None
+
+
+def test_sim_line_with_a_garbled_figure_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sim_line("lin_r1 tt: nonlin_c=0.01, error_c=1.0x")
