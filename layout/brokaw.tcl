@@ -6,24 +6,31 @@
 # which layout/extblock.py adds the rppd EXTBlock layer.
 
 # ==============================================================================
+# Painting, shared by every part
+# ==============================================================================
+
+# rectangle in um, corners in any order; action erase clears it
+proc rect {layer x1 y1 x2 y2 {action paint}} {
+    box [format %.3fum [expr {min($x1, $x2)}]] [format %.3fum [expr {min($y1, $y2)}]] \
+        [format %.3fum [expr {max($x1, $x2)}]] [format %.3fum [expr {max($y1, $y2)}]]
+    $action $layer
+}
+
+# metal rectangle with a port label inside it (rule Pin.e)
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [format %.3fum [expr {min($x1, $x2) + 0.05}]] [format %.3fum [expr {min($y1, $y2) + 0.05}]] \
+        [format %.3fum [expr {max($x1, $x2) - 0.05}]] [format %.3fum [expr {max($y1, $y2) - 0.05}]]
+    label $name c $layer
+    port make
+}
+
+# ==============================================================================
 # Core: npn array and emitter resistors
 # ==============================================================================
 
 proc draw_core {} {
     global env
-
-    set rect {{layer x1 y1 x2 y2 {action paint}} {
-        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        $action $layer
-    }}
-    set pin {{name layer x1 y1 x2 y2} {
-        box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        paint $layer
-        box [format %.3fum [expr {$x1 + 0.1}]] [format %.3fum [expr {$y1 + 0.1}]] \
-            [format %.3fum [expr {$x2 - 0.1}]] [format %.3fum [expr {$y2 - 0.1}]]
-        label $name c $layer
-        port make
-    }}
 
     # ------------------------------------------------------------------------
     # Floorplan
@@ -65,20 +72,20 @@ proc draw_core {} {
     # strips it as well.
 
     # E2 on Metal3 around the VE island and trunk
-    apply $rect m3 -20.85 [expr {$y0 - 21.6}] 20.85 [expr {$y0 + 21.6}]
-    apply $rect m3 [expr {-$trunk_half - 0.65}] [expr {$y0 - 21.6}] [expr {$trunk_half + 0.65}] [expr {$y0 + 7.05}] erase
+    rect m3 -20.85 [expr {$y0 - 21.6}] 20.85 [expr {$y0 + 21.6}]
+    rect m3 [expr {-$trunk_half - 0.65}] [expr {$y0 - 21.6}] [expr {$trunk_half + 0.65}] [expr {$y0 + 7.05}] erase
 
     # E2 on Metal4: array, bridges over the VE strap, band over the bank
-    apply $rect m4 -20.85 [expr {$y0 - 21.6}] 20.85 [expr {$y0 + 21.6}]
-    apply $rect m4 -38.0 $band_bottom [expr {-$trunk_half - 0.6}] [expr {$y0 - 21.6}]
-    apply $rect m4 [expr {$trunk_half + 0.6}] $band_bottom 38.0 [expr {$y0 - 21.6}]
-    apply $rect m4 -77.25 $band_bottom 77.25 [expr {$yb + 92.4}]
-    apply $rect m3 -77.25 $band_bottom 77.25 [expr {$yb + 92.4}]
-    apply $rect m4 [expr {-$trunk_half - 0.6}] [expr {$yb + 92.9}] [expr {$trunk_half + 0.6}] [expr {$y0 + 7.0}] erase
+    rect m4 -20.85 [expr {$y0 - 21.6}] 20.85 [expr {$y0 + 21.6}]
+    rect m4 -38.0 $band_bottom [expr {-$trunk_half - 0.6}] [expr {$y0 - 21.6}]
+    rect m4 [expr {$trunk_half + 0.6}] $band_bottom 38.0 [expr {$y0 - 21.6}]
+    rect m4 -77.25 $band_bottom 77.25 [expr {$yb + 92.4}]
+    rect m3 -77.25 $band_bottom 77.25 [expr {$yb + 92.4}]
+    rect m4 [expr {-$trunk_half - 0.6}] [expr {$yb + 92.9}] [expr {$trunk_half + 0.6}] [expr {$y0 + 7.0}] erase
 
     # VE island and trunk on Metal3 and Metal4, down to the VE strap
-    apply $rect m3 [expr {-$trunk_half}] $ve_m3_top $trunk_half [expr {$y0 + 6.4}]
-    apply $rect m4 [expr {-$trunk_half}] [expr {$yb + 93.5}] $trunk_half [expr {$y0 + 6.4}]
+    rect m3 [expr {-$trunk_half}] $ve_m3_top $trunk_half [expr {$y0 + 6.4}]
+    rect m4 [expr {-$trunk_half}] [expr {$yb + 93.5}] $trunk_half [expr {$y0 + 6.4}]
 
     # ------------------------------------------------------------------------
     # npn array, 6 x 6 with a ring of dummies
@@ -92,19 +99,19 @@ proc draw_core {} {
             getcell npn13G2
 
             # emitter pad widened for via arrays, the same on every unit
-            apply $rect m2 [expr {$x - 1.95}] [expr {$y - 2.5}] [expr {$x + 1.95}] [expr {$y + 2.5}]
+            rect m2 [expr {$x - 1.95}] [expr {$y - 2.5}] [expr {$x + 1.95}] [expr {$y + 2.5}]
 
             if {$c < 0 || $c > 5 || $r < 0 || $r > 5} {
                 # dummy: collector, emitter and base on the substrate ring, so LVS drops it
-                apply $rect m1 [expr {$x - 0.35}] [expr {$y - 1.26}] [expr {$x + 0.35}] [expr {$y + 1.25}]
+                rect m1 [expr {$x - 0.35}] [expr {$y - 1.26}] [expr {$x + 0.35}] [expr {$y + 1.25}]
                 if {$r < 0} {
-                    apply $rect m1 [expr {$x - 0.35}] [expr {$y0 - 30.4}] [expr {$x + 0.35}] [expr {$y - 1.1}]
+                    rect m1 [expr {$x - 0.35}] [expr {$y0 - 30.4}] [expr {$x + 0.35}] [expr {$y - 1.1}]
                 } elseif {$r > 5} {
-                    apply $rect m1 [expr {$x - 0.35}] [expr {$y + 1.1}] [expr {$x + 0.35}] [expr {$y0 + 30.9}]
+                    rect m1 [expr {$x - 0.35}] [expr {$y + 1.1}] [expr {$x + 0.35}] [expr {$y0 + 30.9}]
                 } elseif {$c < 0} {
-                    apply $rect m1 -30.1 [expr {$y + 1.01}] [expr {$x - 0.8}] [expr {$y + 1.25}]
+                    rect m1 -30.1 [expr {$y + 1.01}] [expr {$x - 0.8}] [expr {$y + 1.25}]
                 } else {
-                    apply $rect m1 [expr {$x + 0.8}] [expr {$y + 1.01}] 30.1 [expr {$y + 1.25}]
+                    rect m1 [expr {$x + 0.8}] [expr {$y + 1.01}] 30.1 [expr {$y + 1.25}]
                 }
                 continue
             }
@@ -112,7 +119,7 @@ proc draw_core {} {
             # E2 units under the VE trunk reach the next column on Metal2
             if {$c >= 2 && $c <= 3 && $r <= 1} {
                 set side [expr {$c == 2 ? -1 : 1}]
-                apply $rect m2 [expr {$side * 5.7}] [expr {$y - 2.5}] [expr {$side * 9.3}] [expr {$y + 2.5}]
+                rect m2 [expr {$side * 5.7}] [expr {$y - 2.5}] [expr {$side * 9.3}] [expr {$y + 2.5}]
                 continue
             }
 
@@ -124,9 +131,9 @@ proc draw_core {} {
                 set xb [expr {$x + $side * 1.95}]
                 set x1 [expr {min($xa, $xb)}]
                 set x2 [expr {max($xa, $xb)}]
-                apply $rect via2 [expr {$x1 + 0.1}] [expr {$y - 2.4}] [expr {$x2 - 0.1}] [expr {$y + 2.4}]
+                rect via2 [expr {$x1 + 0.1}] [expr {$y - 2.4}] [expr {$x2 - 0.1}] [expr {$y + 2.4}]
                 if {!$small} {
-                    apply $rect via3 [expr {$x1 + 0.1}] [expr {$y - 2.4}] [expr {$x2 - 0.1}] [expr {$y + 2.4}]
+                    rect via3 [expr {$x1 + 0.1}] [expr {$y - 2.4}] [expr {$x2 - 0.1}] [expr {$y + 2.4}]
                 }
             }
         }
@@ -136,27 +143,27 @@ proc draw_core {} {
         set y [expr {$y0 + ($r - 2.5) * $q}]
         set left  [expr {-2.5 * $p}]
         set right [expr {2.5 * $p}]
-        apply $rect m1 [expr {$left - 0.975}] [expr {$y - 1.26}] [expr {$right + 0.975}] [expr {$y - 1.02}]
+        rect m1 [expr {$left - 0.975}] [expr {$y - 1.26}] [expr {$right + 0.975}] [expr {$y - 1.02}]
         if {$r == 2 || $r == 3} {
             foreach {first last} {0 1 2 3 4 5} {
-                apply $rect m1 [expr {($first - 2.5) * $p - 0.925}] [expr {$y + 1.01}] \
+                rect m1 [expr {($first - 2.5) * $p - 0.925}] [expr {$y + 1.01}] \
                     [expr {($last - 2.5) * $p + 0.925}] [expr {$y + 1.25}]
             }
         } else {
-            apply $rect m1 [expr {$left - 0.925}] [expr {$y + 1.01}] [expr {$right + 0.925}] [expr {$y + 1.25}]
+            rect m1 [expr {$left - 0.925}] [expr {$y + 1.01}] [expr {$right + 0.925}] [expr {$y + 1.25}]
         }
     }
 
     # VE trunk and island stitched
-    apply $rect via3 [expr {-$trunk_half + 0.1}] [expr {$yb + 93.6}] [expr {$trunk_half - 0.1}] [expr {$y0 + 6.3}]
+    rect via3 [expr {-$trunk_half + 0.1}] [expr {$yb + 93.6}] [expr {$trunk_half - 0.1}] [expr {$y0 + 6.3}]
 
     # VE port on a small-side emitter pad, clear of the via arrays
-    apply $pin VE m2 -4.1 [expr {$y0 - 3.8 + 0.8}] -3.4 [expr {$y0 - 3.8 + 2.4}]
+    pin VE m2 -4.1 [expr {$y0 - 3.8 + 0.8}] -3.4 [expr {$y0 - 3.8 + 2.4}]
 
     # substrate ring around the array
     set ring {-30.3 -30.6 30.3 -30.3  -30.3 30.75 30.3 31.05  -30.3 -30.6 -30.0 31.05  30.0 -30.6 30.3 31.05}
     foreach {x1 y1 x2 y2} $ring {
-        apply $rect psc $x1 [expr {$y0 + $y1}] $x2 [expr {$y0 + $y2}]
+        rect psc $x1 [expr {$y0 + $y1}] $x2 [expr {$y0 + $y2}]
     }
 
     # ------------------------------------------------------------------------
@@ -170,21 +177,21 @@ proc draw_core {} {
     foreach {x first net} $spines {
         set bottom [expr {$y0 + ($first - 2.5) * $q + ($net eq "B" ? -1.35 : 0.9)}]
         set top    [expr {abs($x) > 5 ? $y0 + 2.5 * $q + 1.4 : $y0 + 31.9}]
-        apply $rect m2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] $top
+        rect m2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] $top
         for {set r $first} {$r <= 5} {incr r} {
             if {$net eq "C1" && $r > 3} break
             if {$net eq "C2" && abs($x) < 5 && ($r == 2 || $r == 3)} continue
             set y [expr {$y0 + ($r - 2.5) * $q + ($net eq "B" ? -1.14 : 1.13)}]
-            apply $rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
         }
     }
 
     # fan-out above the ring
-    apply $rect m2 -8.5 [expr {$y0 + 31.4}] [expr {$c1x + 0.3}] [expr {$y0 + 32.4}]
-    apply $rect m2 [expr {$c2x - 0.3}] [expr {$y0 + 31.4}] 8.5 [expr {$y0 + 32.4}]
-    apply $pin C1 m2 -8.5 [expr {$y0 + 31.4}] -7.5 $ytop
-    apply $pin C2 m2 7.5 [expr {$y0 + 31.4}] 8.5 $ytop
-    apply $pin B  m2 -0.5 [expr {$y0 + 31.4}] 0.5 $ytop
+    rect m2 -8.5 [expr {$y0 + 31.4}] [expr {$c1x + 0.3}] [expr {$y0 + 32.4}]
+    rect m2 [expr {$c2x - 0.3}] [expr {$y0 + 31.4}] 8.5 [expr {$y0 + 32.4}]
+    pin C1 m2 -8.5 [expr {$y0 + 31.4}] -7.5 $ytop
+    pin C2 m2 7.5 [expr {$y0 + 31.4}] 8.5 $ytop
+    pin B  m2 -0.5 [expr {$y0 + 31.4}] 0.5 $ytop
 
     # ------------------------------------------------------------------------
     # rppd bank, R1 and R2 interdigitated about the axis
@@ -202,30 +209,30 @@ proc draw_core {} {
 
         # more Via1 on every head, over the body ends
         foreach {y1 y2 v1 v2} {1.025 5.0 1.62 4.9  87.5 91.875 87.6 91.28} {
-            apply $rect m1 [expr {$x - 1.98}] [expr {$yb + max($y1, 1.065)}] [expr {$x + 1.98}] [expr {$yb + min($y2, 91.835)}]
-            apply $rect m2 [expr {$x - 1.93}] [expr {$yb + $y1}] [expr {$x + 1.93}] [expr {$yb + $y2}]
-            apply $rect via1 [expr {$x - 1.83}] [expr {$yb + $v1}] [expr {$x + 1.83}] [expr {$yb + $v2}]
+            rect m1 [expr {$x - 1.98}] [expr {$yb + max($y1, 1.065)}] [expr {$x + 1.98}] [expr {$yb + min($y2, 91.835)}]
+            rect m2 [expr {$x - 1.93}] [expr {$yb + $y1}] [expr {$x + 1.93}] [expr {$yb + $y2}]
+            rect via1 [expr {$x - 1.83}] [expr {$yb + $v1}] [expr {$x + 1.83}] [expr {$yb + $v2}]
         }
 
         # E2 strips over every body, so all segments see the same metal
-        apply $rect m3 [expr {$x - 2.05}] [expr {$yb + 5.1}] [expr {$x + 2.05}] $band_bottom
-        apply $rect m4 [expr {$x - 2.05}] [expr {$yb + 5.1}] [expr {$x + 2.05}] $band_bottom
-        apply $rect via3 [expr {$x - 1.9}] [expr {$yb + 88.0}] [expr {$x + 1.9}] [expr {$yb + 92.3}]
+        rect m3 [expr {$x - 2.05}] [expr {$yb + 5.1}] [expr {$x + 2.05}] $band_bottom
+        rect m4 [expr {$x - 2.05}] [expr {$yb + 5.1}] [expr {$x + 2.05}] $band_bottom
+        rect via3 [expr {$x - 1.9}] [expr {$yb + 88.0}] [expr {$x + 1.9}] [expr {$yb + 92.3}]
 
         if {[lsearch $dummy $k] >= 0} {
             # both heads onto the guard ring
             set edge [expr {$x < 0 ? -$bank_half + 0.38 : $bank_half - 0.38}]
             foreach y {1.065 91.545} {
-                apply $rect m1 [expr {min($edge, $x)}] [expr {$yb + $y}] [expr {max($edge, $x)}] [expr {$yb + $y + 0.29}]
+                rect m1 [expr {min($edge, $x)}] [expr {$yb + $y}] [expr {max($edge, $x)}] [expr {$yb + $y + 0.29}]
             }
         } elseif {[lsearch $r1 $k] >= 0} {
             # R1 foot down to its return strap
-            apply $rect m2 [expr {$x - 1.93}] $return_top [expr {$x + 1.93}] [expr {$yb + 5.0}]
+            rect m2 [expr {$x - 1.93}] $return_top [expr {$x + 1.93}] [expr {$yb + 5.0}]
         } else {
             # R2 foot up into the E2 strips
-            apply $rect m2 [expr {$x - 1.93}] [expr {$yb + 1.025}] [expr {$x + 1.93}] [expr {$yb + 9.0}]
-            apply $rect via2 [expr {$x - 1.83}] [expr {$yb + 5.2}] [expr {$x + 1.83}] [expr {$yb + 8.9}]
-            apply $rect via3 [expr {$x - 1.83}] [expr {$yb + 5.2}] [expr {$x + 1.83}] [expr {$yb + 8.9}]
+            rect m2 [expr {$x - 1.93}] [expr {$yb + 1.025}] [expr {$x + 1.93}] [expr {$yb + 9.0}]
+            rect via2 [expr {$x - 1.83}] [expr {$yb + 5.2}] [expr {$x + 1.83}] [expr {$yb + 8.9}]
+            rect via3 [expr {$x - 1.83}] [expr {$yb + 5.2}] [expr {$x + 1.83}] [expr {$yb + 8.9}]
         }
     }
 
@@ -233,27 +240,27 @@ proc draw_core {} {
     # VE strap over the top heads
     # ------------------------------------------------------------------------
 
-    apply $rect m2 -72.5 [expr {$yb + 87.5}] 72.5 $ve_m2_top
-    apply $rect m3 -72.5 [expr {$yb + 93.1}] 72.5 $ve_m3_top
-    apply $rect via2 -72.4 [expr {$yb + 93.2}] 72.4 [expr {$ve_m2_top - 0.1}]
+    rect m2 -72.5 [expr {$yb + 87.5}] 72.5 $ve_m2_top
+    rect m3 -72.5 [expr {$yb + 93.1}] 72.5 $ve_m3_top
+    rect via2 -72.4 [expr {$yb + 93.2}] 72.4 [expr {$ve_m2_top - 0.1}]
 
     # ------------------------------------------------------------------------
     # R1 return and substrate ties, joined only at the VSS pin
     # ------------------------------------------------------------------------
 
-    apply $rect m2 -68.5 1.0 68.5 $return_top
-    apply $rect m3 -68.5 1.0 68.5 $return_top
-    apply $rect via2 -68.4 1.1 68.4 [expr {$return_top - 0.1}]
-    apply $rect m2 -12.0 0.0 12.0 1.0
-    apply $rect m3 -12.0 0.0 12.0 1.0
-    apply $pin VSS m2 2.0 0.0 12.0 1.0
+    rect m2 -68.5 1.0 68.5 $return_top
+    rect m3 -68.5 1.0 68.5 $return_top
+    rect via2 -68.4 1.1 68.4 [expr {$return_top - 0.1}]
+    rect m2 -12.0 0.0 12.0 1.0
+    rect m3 -12.0 0.0 12.0 1.0
+    pin VSS m2 2.0 0.0 12.0 1.0
 
     # ties: array ring to the bank's guard ring, guard ring down to the pin
     foreach x {-25.0 25.0} {
-        apply $rect m1 [expr {$x - 0.5}] [expr {$yb + 92.36}] [expr {$x + 0.5}] [expr {$y0 - 30.3}]
+        rect m1 [expr {$x - 0.5}] [expr {$yb + 92.36}] [expr {$x + 0.5}] [expr {$y0 - 30.3}]
     }
-    apply $rect m1 -1.0 0.1 1.0 [expr {$yb + 0.54}]
-    apply $rect via1 -0.9 0.15 0.9 0.85
+    rect m1 -1.0 0.1 1.0 [expr {$yb + 0.54}]
+    rect via1 -0.9 0.15 0.9 0.85
 
     select top cell
     return [dict create C1 [list -8.0 $ytop] C2 [list 8.0 $ytop] B [list 0.0 $ytop] VSS [list 0.0 0.0]]
@@ -268,15 +275,8 @@ namespace eval periph {
 }
 
 # ------------------------------------------------------------------------------
-# Painting
+# Wires and vias
 # ------------------------------------------------------------------------------
-
-proc periph::rect {layer x1 y1 x2 y2} {
-    set corners [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                      [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-    box values {*}[lmap v $corners {format %.3f $v}]
-    paint $layer
-}
 
 proc periph::hwire {layer x1 x2 y {width 0.3}} {
     rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
@@ -308,13 +308,6 @@ proc periph::stack {x y from to {sx 0.2} {sy 0.2}} {
     }
 }
 
-proc periph::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values {*}[lmap v [list [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] \
-                               [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]] {format %.3f $v}]
-    label $name c $layer
-    port make
-}
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -753,19 +746,6 @@ proc periph::strap {name load} {
 
 namespace eval top {}
 
-proc top::rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc top::pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box [format %.3fum [expr {$x1 + 0.1}]] [format %.3fum [expr {$y1 + 0.1}]] \
-        [format %.3fum [expr {$x2 - 0.1}]] [format %.3fum [expr {$y2 - 0.1}]]
-    label $name c $layer
-    port make
-}
-
 # lower-left corner of a cell as Magic sees it
 proc top::corner {cell} {
     load $cell
@@ -814,32 +794,32 @@ proc draw_brokaw {} {
     foreach {side xc xp} {-1 8.0 60.69 1 8.0 60.69} {
         set a [expr {$side * $xc}]
         set b [expr {$side * $xp}]
-        top::rect m2 [expr {$a - 0.5}] [expr {$core_top - 0.5}] [expr {$a + 0.5}] [expr {$yc + 1.0}]
-        top::rect m2 [expr {min($a, $b) - 0.5}] $yc [expr {max($a, $b) + 0.5}] [expr {$yc + 1.0}]
+        rect m2 [expr {$a - 0.5}] [expr {$core_top - 0.5}] [expr {$a + 0.5}] [expr {$yc + 1.0}]
+        rect m2 [expr {min($a, $b) - 0.5}] $yc [expr {max($a, $b) + 0.5}] [expr {$yc + 1.0}]
         top::via 2 [expr {$b - 0.5}] $yc [expr {$b + 0.5}] [expr {$yc + 1.0}]
-        top::rect m3 [expr {$b - 0.5}] $yc [expr {$b + 0.5}] [expr {$y0 + 1.0}]
+        rect m3 [expr {$b - 0.5}] $yc [expr {$b + 0.5}] [expr {$y0 + 1.0}]
     }
 
     # bases and amplifier output: two pins, joined one level up
-    top::rect m2 -0.5 [expr {$core_top - 0.5}] 0.5 [expr {$core_top + 9.0}]
-    top::pin VB m2 -0.5 [expr {$core_top + 7.0}] 0.5 [expr {$core_top + 9.0}]
-    top::rect m3 1.1 [expr {$core_top + 12.0}] 1.7 [expr {$y0 + 1.0}]
-    top::pin VBG m3 1.1 [expr {$core_top + 12.0}] 1.7 [expr {$core_top + 14.0}]
+    rect m2 -0.5 [expr {$core_top - 0.5}] 0.5 [expr {$core_top + 9.0}]
+    pin VB m2 -0.5 [expr {$core_top + 7.0}] 0.5 [expr {$core_top + 9.0}]
+    rect m3 1.1 [expr {$core_top + 12.0}] 1.7 [expr {$y0 + 1.0}]
+    pin VBG m3 1.1 [expr {$core_top + 12.0}] 1.7 [expr {$core_top + 14.0}]
 
     # supply and bias pins on the periphery's top edge
-    top::pin VDD m4 -0.5 [expr {$periph_top - 1.0}] 0.5 $periph_top
-    top::pin IB m4 22.8 [expr {$periph_top - 1.0}] 23.8 $periph_top
+    pin VDD m4 -0.5 [expr {$periph_top - 1.0}] 0.5 $periph_top
+    pin IB m4 22.8 [expr {$periph_top - 1.0}] 23.8 $periph_top
 
     # VSS of the periphery on its own strap round the right side to the core's
     # star point, so that no amplifier current flows in R1's return
     set xs 110.0
-    top::rect m4 41.5 [expr {$periph_top - 1.0}] 42.5 [expr {$periph_top + 6.0}]
-    top::rect m4 41.5 [expr {$periph_top + 1.0}] [expr {$xs + 5.0}] [expr {$periph_top + 6.0}]
-    top::rect m4 $xs -6.0 [expr {$xs + 5.0}] [expr {$periph_top + 6.0}]
+    rect m4 41.5 [expr {$periph_top - 1.0}] 42.5 [expr {$periph_top + 6.0}]
+    rect m4 41.5 [expr {$periph_top + 1.0}] [expr {$xs + 5.0}] [expr {$periph_top + 6.0}]
+    rect m4 $xs -6.0 [expr {$xs + 5.0}] [expr {$periph_top + 6.0}]
     top::via 3 $xs -6.0 [expr {$xs + 5.0}] -1.0
-    top::rect m3 2.0 -6.0 [expr {$xs + 5.0}] -1.0
-    top::rect m3 2.0 -6.0 10.0 0.5
-    top::pin VSS m3 2.0 -6.0 10.0 -1.0
+    rect m3 2.0 -6.0 [expr {$xs + 5.0}] -1.0
+    rect m3 2.0 -6.0 10.0 0.5
+    pin VSS m3 2.0 -6.0 10.0 -1.0
 }
 
 # ==============================================================================
