@@ -8,7 +8,7 @@ CORNER   ?= tt
 PYTHON   ?= python3
 SIM      := signoff sim $(CONFIG)
 BENCHES  := lin_r1 lin_r2 noise settle supply current startup \
-            stab_exc stab_ia stab_bg stab_sum bg_temp bg_nostart noise_ia noise_bg noise_share bg_dv
+            stab_exc stab_ia stab_bg stab_sum bg_temp bg_nostart noise_ia noise_bg noise_share bg_dv model
 LIN      := build/signoff/paula.sim.lin_r1 build/signoff/paula.sim.lin_r2
 
 .PHONY: all test signoff pytest layout picture trim sweep review plot crossings mismatch_ff $(BENCHES)
