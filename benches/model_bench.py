@@ -1,6 +1,11 @@
 # ==============================================================================
 # model_bench.py   block simulations, the error model and the range-1 comparison
 # ==============================================================================
+#
+# Usage: python3 benches/model_bench.py             (as signoff's command bench)
+#        python3 benches/model_bench.py codes FOLDER [FOLDER ...]
+#        python3 benches/model_bench.py plot FILE.png FOLDER [FOLDER ...]
+# FOLDER is a finished model run of one corner (build/signoff/paula/spec/model/tt).
 
 import os
 import re
@@ -208,7 +213,61 @@ def figures(folder, corner_temperature):
     return result
 
 
+# ------------------------------------------------------------------------------
+# Records from finished runs: curves in fine steps and the code table
+# ------------------------------------------------------------------------------
+
+FINE_STEP = 0.1
+
+
+def corner_of(folder):
+    return os.path.basename(os.path.normpath(folder))
+
+
+def code_table(folders):
+    """Model nonlinearity of each range at every code, one column per run folder."""
+    models = [(corner_of(folder), build(folder)) for folder in folders]
+    lines = []
+    for range_ in HELD:
+        lines.append(f"range {range_}: code  " + "  ".join(f"{corner:>9s}" for corner, _ in models))
+        for code in CODES:
+            cells = "  ".join(f"{model.nonlinearity(range_, code):9.4f}" for _, model in models)
+            mark = "  held" if code == HELD[range_] else ""
+            lines.append(f"range {range_}: {code:4d}  {cells}{mark}")
+    return "\n".join(lines)
+
+
+def plot(folders, name):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(1, 2, figsize=(8, 3.4), sharey=True)
+    for folder in folders:
+        corner, model = corner_of(folder), build(folder)
+        temperature, output = transistors(os.path.join(folder, "lin_r1"))
+        line, = axes[0].plot(*model.nonlinearity_curve(1, step=FINE_STEP), label=f"model, {corner}")
+        axes[0].plot(temperature[::5], frontend.endpoint_residual(temperature, output)[::5], "o",
+                     color=line.get_color(), markersize=3, label=f"transistors, {corner}")
+        axes[1].plot(*model.nonlinearity_curve(2, step=FINE_STEP), color=line.get_color(), label=f"model, {corner}")
+    for axis, range_ in zip(axes, HELD):
+        axis.set_title(f"range {range_}, code {HELD[range_]}")
+        axis.set_xlabel("temperature (C)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("endpoint nonlinearity (C)")
+    axes[0].legend(fontsize=7)
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(name, dpi=90)
+
+
 def main():
+    if sys.argv[1:2] == ["codes"] and len(sys.argv) > 2:
+        print(code_table(sys.argv[2:]))
+        return
+    if sys.argv[1:2] == ["plot"] and len(sys.argv) > 3:
+        plot(sys.argv[3:], sys.argv[2])
+        return
     try:
         folder = os.environ["SIGNOFF_DIR"]
         corner_temperature = float(os.environ["SIGNOFF_TEMP"])

@@ -223,3 +223,26 @@ def test_flatten_keeps_netlist_cells_out(tmp_path):
     assert lines == ["* title", ".subckt top a", ".ends", "v1 a 0 1", ".end"]
     with pytest.raises(FileNotFoundError):
         model_bench.flatten(str(tmp_path / "benches" / "absent.sp"), set())
+
+
+# ------------------------------------------------------------------------------
+# Code table of finished runs
+# ------------------------------------------------------------------------------
+
+def test_code_table_marks_the_held_code(monkeypatch):
+    # code 3 carries the bow exactly, code 9 none of it; held codes are 7 and 12
+    codes = {code: summer_weights(1.0 if code == 3 else 0.0) for code in model_bench.CODES}
+    models = {"tt": ideal(parabola(BOW), codes), "ff_cold": ideal(constant(1.2), codes)}
+    monkeypatch.setattr(model_bench, "build", lambda folder: models[os.path.basename(folder)])
+    lines = model_bench.code_table(["runs/tt", "runs/ff_cold"]).splitlines()
+    assert lines[0].split()[-2:] == ["tt", "ff_cold"]
+    assert lines[1 + 3].split()[3:] == ["0.0000", "0.2703"]
+    assert lines[1 + 9].split()[3:] == ["0.2703", "0.2703"]
+    assert lines[1 + 7].endswith("held")
+    assert lines[17 + 1 + 12].endswith("held")
+    assert not lines[1 + 12].endswith("held")
+
+
+def test_code_table_of_a_missing_run_fails(tmp_path):
+    with pytest.raises((MeasureError, OSError)):
+        model_bench.code_table([str(tmp_path / "tt")])
