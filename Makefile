@@ -11,7 +11,7 @@ BENCHES  := lin_r1 lin_r2 noise settle supply current startup \
             stab_exc stab_ia stab_bg stab_sum bg_temp bg_nostart noise_ia noise_bg noise_share bg_dv model
 LIN      := build/signoff/paula.sim.lin_r1 build/signoff/paula.sim.lin_r2
 
-.PHONY: all test signoff pytest layout picture trim sweep review plot crossings mismatch_ff $(BENCHES)
+.PHONY: all test signoff pytest layout picture trim sweep review plot model_plot crossings mismatch_ff $(BENCHES)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS      := build/layout/brokaw.gds
@@ -99,6 +99,20 @@ review: layout
 # VO against temperature and its nonlinearity, as a small PNG
 plot: all
 	$(PYTHON) benches/curve.py --plot doc/vo_curve.png $(LIN)
+
+# model nonlinearity in 0.1 C steps and its code table, from model runs at three corners
+MODEL_RUNS    := build/model_plot
+MODEL_CORNERS := tt ff_cold ss_hot
+
+model_plot: layout
+	rm -rf $(MODEL_RUNS)
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIM) model --corner $$corner --samples 0 --out $(MODEL_RUNS)/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/model_bench.py plot doc/model_nonlinearity.png \
+	  $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/spec/model/$(corner))
+	$(PYTHON) benches/model_bench.py codes \
+	  $(foreach corner,tt ss_hot ff_cold,$(MODEL_RUNS)/$(corner)/spec/model/$(corner)) | tee $(MODEL_RUNS)/codes.txt
 
 # ------------------------------------------------------------------------------
 # Crossings of the supply and temperature ranges, outside CI

@@ -37,9 +37,9 @@ on range 2, VREFX. The datasheet is `doc/datasheet.rst`.
 ## 2 Results
 
 The table below holds every row of both sign-off configurations, each at tt and at its
-worst corner, on the schematic and with the drawn Brokaw cell. The corners are tt, ss at
-3.0 V and 0 C and 125 C, and ff at 3.6 V and 0 C, and the mismatch rows take 16
-fixed-seed samples at tt. The held curvature codes are 7 (range 1) and 12 (range 2) (`doc/trim.rst`).
+worst corner, on the schematic, with the drawn Brokaw cell and from the model. The
+corners are tt, ss at 3.0 V and 0 C and 125 C, and ff at 3.6 V and 0 C, and the mismatch
+rows take 16 fixed-seed samples at tt. The held curvature codes are 7 (range 1) and 12 (range 2) (`doc/trim.rst`).
 
 - *Brokaw extracted* is `signoff run signoff/paula.toml`, as CI runs it. Every other
   block is its schematic with estimated wire loads, and the Brokaw cell is its schematic
@@ -51,43 +51,48 @@ fixed-seed samples at tt. The held curvature codes are 7 (range 1) and 12 (range
 - `pm_bandgap_drawn` is `signoff run signoff/brokaw.toml`: the cell alone, simulated
   from Magic's own extraction, with its bias and summer load. Its schematic column is
   `signoff sim signoff/brokaw.toml stab_bg` before the cell was drawn.
+- *Model* is the error-and-noise model's own figure at the held codes, printed by the
+  `model` testbench in the same run (`doc/model.rst`). It is the same with and without the
+  cell's wiring capacitance (`signoff sim` of both configurations at all four corners). The
+  model has no mismatch and predicts none of the transient or loop rows, which read n/a.
 
-The whole run ends SIGNOFF OPEN, because the model is not built yet, and
-`signoff run signoff/brokaw.toml` ends SIGNOFF PASS.
+`signoff run signoff/paula.toml` and `signoff run signoff/brokaw.toml` both end SIGNOFF
+PASS. The one goal missed in the first is the stretch goal `r1_nonlinearity_stretch`, missed at
+ff_cold (0.03284 C against 0.03 C), which is met at tt, ss_hot and ss_cold.
 
-| Row | Limit | tt, schematic | Worst, schematic | tt, Brokaw extracted | Worst, Brokaw extracted |
-|---|---|---|---|---|---|
-| r1_nonlinearity | ≤ 0.08 C | 0.01067 | 0.03284 (ff_cold) | 0.01067 | 0.03284 (ff_cold) |
-| r1_nonlinearity_mismatch | ≤ 0.08 C | 0.01954 | 0.01954 (tt sample 15) | 0.01954 | 0.01954 (tt sample 15) |
-| r1_nonlinearity_stretch | ≤ 0.03 C (stretch) | 0.01067 | 0.03284 (ff_cold) | 0.01067 | 0.03284 (ff_cold) |
-| r2_nonlinearity | ≤ 0.2 C | 0.04042 | 0.1399 (ff_cold) | 0.04042 | 0.1399 (ff_cold) |
-| r2_nonlinearity_mismatch | ≤ 0.2 C | 0.06787 | 0.06787 (tt sample 8) | 0.06787 | 0.06787 (tt sample 8) |
-| lf_noise | ≤ 15 mC rms | 2.458 | 3.394 (ss_hot) | 2.458 | 3.394 (ss_hot) |
-| lf_noise_stretch | ≤ 6 mC rms (stretch) | 2.458 | 3.394 (ss_hot) | 2.458 | 3.394 (ss_hot) |
-| spot_noise | ≤ 25 nV/rtHz | 17.08 | 22.2 (ss_hot) | 17.08 | 22.2 (ss_hot) |
-| range_settling | ≤ 200 us | 1.513 | 1.742 (ss_hot temp=125) | 1.451 | 1.713 (ss_hot temp=125) |
-| supply_shift | ≤ 0.3 C | 0.03284 | 0.03639 (ff_cold temp=25) | 0.03284 | 0.03639 (ff_cold temp=25) |
-| supply_current | ≤ 3.8 mA | 3.533 | 3.533 (tt) | 3.533 | 3.533 (tt) |
-| function_r1_typical | ≤ 2.5 C | 1.062 | 1.062 (tt) | 1.062 | 1.062 (tt) |
-| function_r2_typical | ≤ 2.5 C | 1.375 | 1.375 (tt) | 1.375 | 1.375 (tt) |
-| function_r1 | ≤ 8 C | 1.062 | 5.711 (ff_cold) | 1.062 | 5.711 (ff_cold) |
-| function_r2 | ≤ 8 C | 1.375 | 7.28 (ss_hot) | 1.375 | 7.28 (ss_hot) |
-| startup_time | ≤ 200 us | 5.617 | 9.072 (ss_cold tramp=10u) | 5.436 | 9.335 (ss_cold tramp=10u) |
-| startup_state | ≤ 8 C | 1.022 | 6.515 (ss_hot tramp=10u) | 1.022 | 6.515 (ss_hot tramp=10u) |
-| vce_startup | ≤ 1.2 V | 0.7721 | 0.8248 (ff_cold tramp=10u) | 0.7736 | 0.8294 (ff_cold tramp=10u) |
-| vce_sweep | ≤ 1.2 V | 0.7968 | 0.803 (ff_cold) | 0.7968 | 0.803 (ff_cold) |
-| pm_excitation | ≥ 45 deg | 84.4 | 83.69 (ff_cold) | 84.4 | 83.69 (ff_cold) |
-| pm_cascode | ≥ 45 deg | 89.07 | 88.88 (ff_cold) | 89.07 | 88.88 (ff_cold) |
-| pm_ia_first | ≥ 45 deg | 65.42 | 57.57 (ff_cold) | 65.42 | 57.57 (ff_cold) |
-| pm_ia_second | ≥ 45 deg | 90.25 | 87.56 (ff_cold) | 90.25 | 87.56 (ff_cold) |
-| pm_bandgap | ≥ 45 deg | 66.68 | 60.09 (ff_cold) | 65.42 | 58.46 (ff_cold) |
-| pm_curvature_r1 | ≥ 45 deg | 66.5 | 62.41 (ff_cold) | 66.5 | 62.41 (ff_cold) |
-| pm_curvature_r2 | ≥ 45 deg | 61.41 | 57.01 (ff_cold) | 61.41 | 57.01 (ff_cold) |
-| model_agreement | ≤ 0.02 C | not built | | not built | |
-| startup_time_hot | ≤ 200 us | 5.886 | 9.072 (ss_hot temp=0 tramp=10u) | 6.036 | 9.335 (ss_hot temp=0 tramp=10u) |
-| startup_state_hot | ≤ 8 C | 1.009 | 6.515 (ss_hot temp=125 tramp=10u) | 1.009 | 6.515 (ss_hot temp=125 tramp=10u) |
-| vce_startup_hot | ≤ 1.2 V | 0.8045 | 0.8248 (ff_cold temp=0 tramp=10u) | 0.8077 | 0.8294 (ff_cold temp=0 tramp=10u) |
-| pm_bandgap_drawn (`brokaw.toml`, cell alone) | ≥ 45 deg | 66.51 | 59.92 (ff_cold) | 65.79 | 58.93 (ff_cold) |
+| Row | Limit | tt, schematic | Worst, schematic | tt, Brokaw extracted | Worst, Brokaw extracted | tt, model | Worst, model |
+|---|---|---|---|---|---|---|---|
+| r1_nonlinearity | ≤ 0.08 C | 0.01067 | 0.03284 (ff_cold) | 0.01067 | 0.03284 (ff_cold) | 0.01258 | 0.03642 (ff_cold) |
+| r1_nonlinearity_mismatch | ≤ 0.08 C | 0.01954 | 0.01954 (tt sample 15) | 0.01954 | 0.01954 (tt sample 15) | n/a |  |
+| r1_nonlinearity_stretch | ≤ 0.03 C (stretch) | 0.01067 | 0.03284 (ff_cold) | 0.01067 | 0.03284 (ff_cold) | 0.01258 | 0.03642 (ff_cold) |
+| r2_nonlinearity | ≤ 0.2 C | 0.04042 | 0.1399 (ff_cold) | 0.04042 | 0.1399 (ff_cold) | 0.04189 | 0.1436 (ff_cold) |
+| r2_nonlinearity_mismatch | ≤ 0.2 C | 0.06787 | 0.06787 (tt sample 8) | 0.06787 | 0.06787 (tt sample 8) | n/a |  |
+| lf_noise | ≤ 15 mC rms | 2.458 | 3.394 (ss_hot) | 2.458 | 3.394 (ss_hot) | 2.458 | 3.375 (ss_hot) |
+| lf_noise_stretch | ≤ 6 mC rms (stretch) | 2.458 | 3.394 (ss_hot) | 2.458 | 3.394 (ss_hot) | 2.458 | 3.375 (ss_hot) |
+| spot_noise | ≤ 25 nV/rtHz | 17.08 | 22.2 (ss_hot) | 17.08 | 22.2 (ss_hot) | 17.12 | 22.15 (ss_hot) |
+| range_settling | ≤ 200 us | 1.513 | 1.742 (ss_hot temp=125) | 1.451 | 1.713 (ss_hot temp=125) | n/a |  |
+| supply_shift | ≤ 0.3 C | 0.03284 | 0.03639 (ff_cold temp=25) | 0.03284 | 0.03639 (ff_cold temp=25) | n/a |  |
+| supply_current | ≤ 3.8 mA | 3.533 | 3.533 (tt) | 3.533 | 3.533 (tt) | n/a |  |
+| function_r1_typical | ≤ 2.5 C | 1.062 | 1.062 (tt) | 1.062 | 1.062 (tt) | 1.143 | 1.143 (tt) |
+| function_r2_typical | ≤ 2.5 C | 1.375 | 1.375 (tt) | 1.375 | 1.375 (tt) | 1.221 | 1.221 (tt) |
+| function_r1 | ≤ 8 C | 1.062 | 5.711 (ff_cold) | 1.062 | 5.711 (ff_cold) | 1.143 | 5.785 (ss_hot) |
+| function_r2 | ≤ 8 C | 1.375 | 7.28 (ss_hot) | 1.375 | 7.28 (ss_hot) | 1.221 | 7.486 (ss_hot) |
+| startup_time | ≤ 200 us | 5.617 | 9.072 (ss_cold tramp=10u) | 5.436 | 9.335 (ss_cold tramp=10u) | n/a |  |
+| startup_state | ≤ 8 C | 1.022 | 6.515 (ss_hot tramp=10u) | 1.022 | 6.515 (ss_hot tramp=10u) | n/a |  |
+| vce_startup | ≤ 1.2 V | 0.7721 | 0.8248 (ff_cold tramp=10u) | 0.7736 | 0.8294 (ff_cold tramp=10u) | n/a |  |
+| vce_sweep | ≤ 1.2 V | 0.7968 | 0.803 (ff_cold) | 0.7968 | 0.803 (ff_cold) | n/a |  |
+| pm_excitation | ≥ 45 deg | 84.4 | 83.69 (ff_cold) | 84.4 | 83.69 (ff_cold) | n/a |  |
+| pm_cascode | ≥ 45 deg | 89.07 | 88.88 (ff_cold) | 89.07 | 88.88 (ff_cold) | n/a |  |
+| pm_ia_first | ≥ 45 deg | 65.42 | 57.57 (ff_cold) | 65.42 | 57.57 (ff_cold) | n/a |  |
+| pm_ia_second | ≥ 45 deg | 90.25 | 87.56 (ff_cold) | 90.25 | 87.56 (ff_cold) | n/a |  |
+| pm_bandgap | ≥ 45 deg | 66.68 | 60.09 (ff_cold) | 65.42 | 58.46 (ff_cold) | n/a |  |
+| pm_curvature_r1 | ≥ 45 deg | 66.5 | 62.41 (ff_cold) | 66.5 | 62.41 (ff_cold) | n/a |  |
+| pm_curvature_r2 | ≥ 45 deg | 61.41 | 57.01 (ff_cold) | 61.41 | 57.01 (ff_cold) | n/a |  |
+| model_agreement | ≤ 0.02 C | 0.002666 | 0.004112 (ff_cold) | 0.002666 | 0.004112 (ff_cold) | n/a |  |
+| startup_time_hot | ≤ 200 us | 5.886 | 9.072 (ss_hot temp=0 tramp=10u) | 6.036 | 9.335 (ss_hot temp=0 tramp=10u) | n/a |  |
+| startup_state_hot | ≤ 8 C | 1.009 | 6.515 (ss_hot temp=125 tramp=10u) | 1.009 | 6.515 (ss_hot temp=125 tramp=10u) | n/a |  |
+| vce_startup_hot | ≤ 1.2 V | 0.8045 | 0.8248 (ff_cold temp=0 tramp=10u) | 0.8077 | 0.8294 (ff_cold temp=0 tramp=10u) | n/a |  |
+| pm_bandgap_drawn (`brokaw.toml`, cell alone) | ≥ 45 deg | 66.51 | 59.92 (ff_cold) | 65.79 | 58.93 (ff_cold) | n/a |  |
 
 ![VO and its endpoint nonlinearity at tt](doc/vo_curve.png)
 
@@ -122,6 +127,7 @@ make test     # the Brokaw layout, signoff run on every configuration in signoff
 | `make sweep` | code search and 16-sample mismatch runs of both linearity testbenches, kept in `build/sweep` |
 | `make review` | the runs named by the design review (`doc/design_review.rst`) |
 | `make plot` | `make`, then `doc/vo_curve.png` |
+| `make model_plot` | the model testbench at tt, ff_cold and ss_hot, then `doc/model_nonlinearity.png` and the model's code table (`doc/model.rst`) |
 | `make crossings` | every block's shortest testbenches at the crossings of the supply and temperature ranges, and the kit cards one at a time (`doc/crossings.rst`) |
 | `make mismatch_ff` | 16 mismatch samples of both linearity testbenches at ff_cold (`doc/crossings.rst`) |
 
@@ -129,8 +135,9 @@ make test     # the Brokaw layout, signoff run on every configuration in signoff
 
 The parts below are not built yet or not met, and stand in `signoff/pending`.
 
-- The Python error-and-noise model, its testbench and the `model_agreement` row.
-- The two planted circuit faults (the planted layout fault is in `signoff/brokaw.toml`).
+- The stretch goal `r1_nonlinearity_stretch` (0.03 C) is missed at ff_cold, at 0.03284 C
+  with the code held at 7. The model puts ff_cold's own best code at 11 (0.0122 C,
+  `doc/model.rst`, section 5), but the row holds one code at every corner.
 - Full Monte Carlo records in `make sweep`.
 - The area of the whole circuit (only the drawn Brokaw cell's area is given).
 - The untrimmed error misses 8 C where the rppd and npn13G2 cards sit at opposite
@@ -156,6 +163,7 @@ the project writes no second checker for a check that signoff makes. The item st
 |---|---|
 | `doc/datasheet.rst` | pins, blocks, curvature stage and trim |
 | `doc/trim.rst` | code search table and the command that made it |
+| `doc/model.rst` | the error-and-noise model: equations, block simulations, model against transistors |
 | `doc/design_review.rst` | review findings, fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | blocks at the crossings of the supply and temperature ranges, and mismatch at ff_cold |
