@@ -11,7 +11,7 @@ BENCHES  := lin_r1 lin_r2 noise settle supply current startup \
             stab_exc stab_ia stab_bg stab_sum bg_temp bg_nostart noise_ia noise_bg noise_share bg_dv
 LIN      := build/signoff/paula.sim.lin_r1 build/signoff/paula.sim.lin_r2
 
-.PHONY: all test signoff pytest layout picture trim sweep review plot crossings mismatch_ff $(BENCHES)
+.PHONY: all test signoff pytest layout picture trim sweep review plot crossings mismatch_ff datasheet $(BENCHES)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS      := build/layout/brokaw.gds
@@ -136,3 +136,30 @@ mismatch_ff:
 	signoff sim $(MISMATCH)/mismatch_ff.toml lin_r1 lin_r2 --samples 16 -j 2 --out $(MISMATCH)/runs \
 	  > $(MISMATCH)/sim.log 2>&1; echo "signoff exit $$?" >> $(MISMATCH)/sim.log
 	$(PYTHON) benches/crossings.py samples $(MISMATCH) $(MISMATCH)/tables.rst
+
+# ------------------------------------------------------------------------------
+# Datasheet figures and curves, outside CI
+# ------------------------------------------------------------------------------
+
+DATASHEET := build/datasheet
+DATASHEET_RUNS = $(shell $(PYTHON) benches/datasheet.py runs)
+BROKAW_DRAWN := brokaw=217.76x444.0
+
+# The table step fails on a run that gave no figure, after writing
+# build/datasheet/tables.rst.
+datasheet: layout
+	rm -rf $(DATASHEET)
+	$(PYTHON) benches/datasheet.py config $(DATASHEET)
+	signoff validate $(DATASHEET)/datasheet.toml
+	$(MAKE) --no-print-directory -j 2 $(addprefix $(DATASHEET)/logs/,$(addsuffix .log,$(DATASHEET_RUNS)))
+	$(PYTHON) layout/area.py --drawn $(BROKAW_DRAWN) spice/paula.sp | tee $(DATASHEET)/area.txt
+	$(PYTHON) benches/datasheet.py table $(DATASHEET) $(DATASHEET)/tables.rst
+	$(PYTHON) benches/datasheet.py plot $(DATASHEET) doc
+
+# one run, logged as BENCH.CORNER
+$(DATASHEET)/logs/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(DATASHEET)/datasheet.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 -j 1 --out $(DATASHEET)/runs/$* > $@.part 2>&1; \
+	  echo "signoff exit $$?" >> $@.part
+	@mv $@.part $@
