@@ -259,3 +259,22 @@ def test_missing_or_garbled_spectrum_fails(tmp_path):
     path.unlink()
     with pytest.raises(MeasureError):
         datasheet.spectrum(str(tmp_path), 1, "tt")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_table_command_fails_on_a_missing_run(tmp_path, capsys):
+    (tmp_path / "logs").mkdir()
+    (tmp_path / "logs" / "sense.tt.log").write_text(SENSE_LOG)
+    target = tmp_path / "tables.rst"
+    assert datasheet.main(["table", str(tmp_path), str(target)]) == 1
+    assert "784.9" in target.read_text()
+    assert "lin_r1.tt.log: missing" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments", [[], ["tables", "a", "b"], ["config"], ["plot", "a"]])
+def test_bad_command_lines_fail(arguments):
+    with pytest.raises(MeasureError):
+        datasheet.main(arguments)

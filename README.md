@@ -124,6 +124,7 @@ make test     # the Brokaw layout, signoff run on every configuration in signoff
 | `make plot` | `make`, then `doc/vo_curve.png` |
 | `make crossings` | every block's shortest testbenches at the crossings of the supply and temperature ranges, and the kit cards one at a time (`doc/crossings.rst`) |
 | `make mismatch_ff` | 16 mismatch samples of both linearity testbenches at ff_cold (`doc/crossings.rst`) |
+| `make datasheet` | the datasheet's runs outside CI (sensitivity, element open and shorted, noise spectrum, current over corners), the area estimate and the curves in `doc/` (`doc/datasheet.rst`) |
 
 ## 5 Open items
 
@@ -154,7 +155,7 @@ the project writes no second checker for a check that signoff makes. The item st
 
 | File | Content |
 |---|---|
-| `doc/datasheet.rst` | pins, blocks, curvature stage and trim |
+| `doc/datasheet.rst` | pins, operating conditions, results with their runs, curves, area, supply current, sensitivity, trim, element open and shorted |
 | `doc/trim.rst` | code search table and the command that made it |
 | `doc/design_review.rst` | review findings, fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
