@@ -10,7 +10,7 @@ import os
 import sys
 
 import measure
-from crossings import EXIT_LINE, load, rst, value, write
+from crossings import EXIT_LINE, corners, load, rst, value, write
 from curve import residual
 from measure import MeasureError, sim_line
 from post import PEDESTAL, SLOPE
@@ -27,11 +27,15 @@ OWN_BENCHES = [
 ]
 PROJECT_BENCHES = ["lin_r1", "lin_r2", "current"]
 
+# The crossing corners of benches/crossings.py are added for the current alone.
+CROSSINGS = [entry["name"] for entry in corners("crossings")]
+LOCKED = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+
 # sense forces 0 C, so ss_hot would repeat ss_cold
 RUNS = {
     "lin_r1":         ["tt", "ff_cold"],
     "lin_r2":         ["tt", "ff_cold"],
-    "current":        ["tt", "ss_cold", "ss_hot", "ff_cold"],
+    "current":        LOCKED + CROSSINGS,
     "sense":          ["tt", "ss_cold", "ff_cold"],
     "element_fault":  ["tt", "ss_cold", "ss_hot", "ff_cold"],
     "noise_spectrum": ["tt", "ss_hot"],
@@ -57,8 +61,8 @@ AGREEMENT_V = 1e-3
 # Configuration
 # ------------------------------------------------------------------------------
 
-def config(project, limits):
-    """Cells, drawn cell, options and locked corners of the project, with the datasheet benches; no rows."""
+def config(project, limits, crossings=None):
+    """Cells, drawn cell, options, locked and crossing corners, with the datasheet benches; no rows."""
     known = {bench["name"]: bench for bench in project.get("bench", [])}
     missing = [name for name in PROJECT_BENCHES if name not in known]
     if missing:
@@ -66,15 +70,20 @@ def config(project, limits):
     clash = [bench["name"] for bench in OWN_BENCHES if bench["name"] in known]
     if clash:
         raise MeasureError(f"{PROJECT} already runs {', '.join(clash)}")
-    corners = {corner["name"]: corner for corner in limits.get("corner", [])}
-    absent = sorted({name for names in RUNS.values() for name in names} - set(corners))
+    crossings = corners("crossings") if crossings is None else crossings
+    locked = [corner["name"] for corner in limits.get("corner", [])]
+    clash = sorted(set(locked) & {corner["name"] for corner in crossings})
+    if clash:
+        raise MeasureError(f"crossing corner {', '.join(clash)} is also a corner of {LIMITS}")
+    known_corners = set(locked) | {corner["name"] for corner in crossings}
+    absent = sorted({name for names in RUNS.values() for name in names} - known_corners)
     if absent:
-        raise MeasureError(f"{LIMITS} has no corner {', '.join(absent)}")
+        raise MeasureError(f"{LIMITS} and the crossings have no corner {', '.join(absent)}")
     return {"kind": limits["kind"], "kit": limits["kit"], "name": "datasheet",
             "models": dict(limits["models"]), "library": dict(project["library"]),
             "spice": dict(project.get("spice", {})),
             "cell": [dict(cell) for cell in project.get("cell", [])],
-            "corner": [dict(corner) for corner in limits["corner"]],
+            "corner": [dict(corner) for corner in limits["corner"]] + [dict(corner) for corner in crossings],
             "bench": [dict(known[name]) for name in PROJECT_BENCHES] + [dict(bench) for bench in OWN_BENCHES]}
 
 
@@ -92,7 +101,7 @@ def toml(config):
 
 
 def runs():
-    return [f"{bench}.{corner}" for bench, corners in RUNS.items() for corner in corners]
+    return [f"{bench}.{corner}" for bench, names in RUNS.items() for corner in names]
 
 
 # ------------------------------------------------------------------------------
@@ -139,8 +148,8 @@ def read_log(folder, bench, corner):
 def collect(folder):
     """Figures by (bench, corner) of every run, and the faults of those that gave none."""
     figures, faults = {}, []
-    for bench, corners in RUNS.items():
-        for corner in corners:
+    for bench, names in RUNS.items():
+        for corner in names:
             try:
                 figures[(bench, corner)] = read_log(folder, bench, corner)
             except MeasureError as error:
@@ -164,12 +173,14 @@ def fixed(figure, digits):
 
 
 def current_table(figures):
-    found = [(corner, figures[("current", corner)]["idd_ma"])
-             for corner in RUNS["current"] if ("current", corner) in figures]
-    lines = [[corner, fixed(idd, 3)] for corner, idd in found]
-    if found:
-        corner, idd = largest(found)
-        lines.append(["largest", f"{idd:.3f} ({corner})"])
+    lines = []
+    for group, names in (("sign-off corners", LOCKED), ("crossings", CROSSINGS)):
+        found = [(corner, figures[("current", corner)]["idd_ma"])
+                 for corner in names if ("current", corner) in figures]
+        lines += [[corner, fixed(figures.get(("current", corner), {}).get("idd_ma"), 3)] for corner in names]
+        if found:
+            corner, idd = largest(found)
+            lines.append([f"largest, {group}", f"{idd:.3f} ({corner})"])
     return rst(["Corner", "IDD (mA)"], lines)
 
 

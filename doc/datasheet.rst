@@ -21,7 +21,9 @@ The Brokaw cell is drawn (``layout/README.rst``). Every whole-circuit figure in 
 datasheet comes from a simulation of the schematic blocks with estimated wire loads and
 of the Brokaw cell as its schematic devices with the wiring capacitance extracted from
 its layout, in the testbench named beside it. Figures of the Brokaw cell alone
-(``signoff/brokaw.toml``) are from its extracted layout. The drawn cell measures
+(``signoff/brokaw.toml``) are from its extracted layout. The model figures of section 5
+are predictions of the Python error-and-noise model (``model/frontend.py``) from block
+simulations at each corner, and are marked as such. The drawn cell measures
 217.8 x 444.0 um (96 685 um2), and the whole circuit is estimated at 1.09 mm2 from its
 device areas (section 7).
 
@@ -112,8 +114,9 @@ The bandgap weight is a fixed resistor plus four binary trim units. Each unit is
 between VBG and a tap VTAP of the same string, never left open, so the code changes the
 curvature weight and hardly moves the pedestal (section 10). Note that the unused units
 still load the summing node, which raises the summer's noise gain to about 17 on range 1
-(1 + Rf1/R_IA + the whole bandgap weight, from the resistor values). VTAP sits a few millivolts below VBG on purpose, because the units parked on VTAP pull the
-string and this offset cancels the linear part of that pull.
+(1 + Rf1/R_IA + the whole bandgap weight, from the resistor values). VTAP sits a few
+millivolts below VBG on purpose, because the units parked on VTAP pull the string and this
+offset cancels the linear part of that pull.
 
 The switches are sg13_hv NMOS devices whose on-resistance is under 0.2% of the branch
 they carry. Their gates run from a rail of three PMOS diodes fed from a bias current,
@@ -146,59 +149,80 @@ D   ``make datasheet`` (``signoff sim build/datasheet/datasheet.toml``)         
 B   ``signoff run signoff/brokaw.toml``, the cell alone from Magic's extraction  typical and extracted
 C   ``signoff sim signoff/brokaw.toml stab_bg`` before the cell was drawn        schematic
 T   ``make trim`` at tt (``doc/trim.rst``)                                       extracted
-M   ``signoff sim signoff/paula.toml model``                                     model
+M   ``signoff sim signoff/paula.toml model --corner CORNER --samples 0``         model, at each of the four corners
 === ============================================================================ ==============================================
 
 5.2 Figures
 ~~~~~~~~~~~
 
 The table below gives each row's limit, its typical figure (tt, extracted) and its worst
-figure over the four corners or the 16 mismatch samples, with the corner beside it. The figures of
-runs S, E, B and C are those of ``README.md``, section 2. Run D repeats the rows marked D at
-tt and at the corner named, with the same figures to the digits shown. The model column
-comes from ``signoff sim signoff/paula.toml model``, which gives the nonlinearity, best
-code, untrimmed error and noise rows. The model is not built yet, so the column is empty.
+figure over the four corners or the 16 mismatch samples, with the corner beside it. The
+figures of runs S, E, B and C are those of ``README.md``, section 2. Run D repeats the rows
+marked D at tt and at the corner named, with the same figures to the digits shown.
 
-======================== =================== ========= ================================= ================================= ===== =======
-Row                      Limit               Typical   Schematic, worst                  Extracted, worst                  Model Run
-======================== =================== ========= ================================= ================================= ===== =======
-r1_nonlinearity          ≤ 0.08 C            0.01067   0.03284 (ff_cold)                 0.03284 (ff_cold)                       S, E, D
-r1_nonlinearity_mismatch ≤ 0.08 C            0.01954   0.01954 (tt sample 15)            0.01954 (tt sample 15)                  S, E
-r1_nonlinearity_stretch  ≤ 0.03 C, stretch   0.01067   0.03284 (ff_cold)                 0.03284 (ff_cold)                       S, E, D
-r2_nonlinearity          ≤ 0.2 C             0.04042   0.1399 (ff_cold)                  0.1399 (ff_cold)                        S, E, D
-r2_nonlinearity_mismatch ≤ 0.2 C             0.06787   0.06787 (tt sample 8)             0.06787 (tt sample 8)                   S, E
-best code, range 1       no row              7         not run                           7 (tt)                                  T
-best code, range 2       no row              12        not run                           12 (tt)                                 T
-lf_noise                 ≤ 15 mC rms         2.458     3.394 (ss_hot)                    3.394 (ss_hot)                          S, E, D
-lf_noise_stretch         ≤ 6 mC rms, stretch 2.458     3.394 (ss_hot)                    3.394 (ss_hot)                          S, E, D
-spot_noise               ≤ 25 nV/rtHz        17.08     22.2 (ss_hot)                     22.2 (ss_hot)                           S, E, D
-range_settling           ≤ 200 us            1.451     1.742 (ss_hot temp=125)           1.713 (ss_hot temp=125)                 S, E
-supply_shift             ≤ 0.3 C             0.03284   0.03639 (ff_cold temp=25)         0.03639 (ff_cold temp=25)               S, E
-supply_current           ≤ 3.8 mA            3.533     3.533 (tt)                        3.533 (tt)                              S, E, D
-function_r1_typical      ≤ 2.5 C             1.062     1.062 (tt)                        1.062 (tt)                              S, E, D
-function_r2_typical      ≤ 2.5 C             1.375     1.375 (tt)                        1.375 (tt)                              S, E, D
-function_r1              ≤ 8 C               1.062     5.711 (ff_cold)                   5.711 (ff_cold)                         S, E, D
-function_r2              ≤ 8 C               1.375     7.28 (ss_hot)                     7.28 (ss_hot)                           S, E
-startup_time             ≤ 200 us            5.436     9.072 (ss_cold tramp=10u)         9.335 (ss_cold tramp=10u)               S, E
-startup_state            ≤ 8 C               1.022     6.515 (ss_hot tramp=10u)          6.515 (ss_hot tramp=10u)                S, E
-vce_startup              ≤ 1.2 V             0.7736    0.8248 (ff_cold tramp=10u)        0.8294 (ff_cold tramp=10u)              S, E
-vce_sweep                ≤ 1.2 V             0.7968    0.803 (ff_cold)                   0.803 (ff_cold)                         S, E, D
-pm_excitation            ≥ 45 deg            84.4      83.69 (ff_cold)                   83.69 (ff_cold)                         S, E
-pm_cascode               ≥ 45 deg            89.07     88.88 (ff_cold)                   88.88 (ff_cold)                         S, E
-pm_ia_first              ≥ 45 deg            65.42     57.57 (ff_cold)                   57.57 (ff_cold)                         S, E
-pm_ia_second             ≥ 45 deg            90.25     87.56 (ff_cold)                   87.56 (ff_cold)                         S, E
-pm_bandgap               ≥ 45 deg            65.42     60.09 (ff_cold)                   58.46 (ff_cold)                         S, E
-pm_curvature_r1          ≥ 45 deg            66.5      62.41 (ff_cold)                   62.41 (ff_cold)                         S, E
-pm_curvature_r2          ≥ 45 deg            61.41     57.01 (ff_cold)                   57.01 (ff_cold)                         S, E
-model_agreement          ≤ 0.02 C            not built not built                         not built                               M
-startup_time_hot         ≤ 200 us            6.036     9.072 (ss_hot temp=0 tramp=10u)   9.335 (ss_hot temp=0 tramp=10u)         S, E
-startup_state_hot        ≤ 8 C               1.009     6.515 (ss_hot temp=125 tramp=10u) 6.515 (ss_hot temp=125 tramp=10u)       S, E
-vce_startup_hot          ≤ 1.2 V             0.8077    0.8248 (ff_cold temp=0 tramp=10u) 0.8294 (ff_cold temp=0 tramp=10u)       S, E
-pm_bandgap_drawn         ≥ 45 deg            65.79     59.92 (ff_cold)                   58.93 (ff_cold)                         B, C
-======================== =================== ========= ================================= ================================= ===== =======
+The model columns hold what the model predicts in run M. The bench simulates the blocks at
+the corner, with the Brokaw cell annotated from its layout as in run E, fits the model to
+them and then predicts the nonlinearity and untrimmed error at the held codes, its own best
+code and the noise of both ranges. ``lf_noise`` is range 1 (``lf_r1_mc``). ``spot_noise``
+is the worse range, which in the model is range 2 (``spot_r2_nv``) at every corner. The
+model's DC figures are equal at ss_hot and ss_cold, because the block testbenches sweep
+temperature themselves, so "ss" stands for both and a worst DC figure is named ss_hot.
+``model_agreement`` is the largest difference between the model's range-1 nonlinearity
+curve and that of the whole circuit, which the same bench simulates at the same corner.
+A row that the model does not predict reads n/a.
 
-``signoff run signoff/paula.toml`` ends SIGNOFF OPEN, because ``model_agreement`` has no
-figure, and ``signoff run signoff/brokaw.toml`` ends SIGNOFF PASS.
+======================== =================== ======= ================================= ================================= ========= ===================== ==========
+Row                      Limit               Typical Schematic, worst                  Extracted, worst                  Model, tt Model, worst          Run
+======================== =================== ======= ================================= ================================= ========= ===================== ==========
+r1_nonlinearity          ≤ 0.08 C            0.01067 0.03284 (ff_cold)                 0.03284 (ff_cold)                 0.01258   0.03642 (ff_cold)     S, E, D, M
+r1_nonlinearity_mismatch ≤ 0.08 C            0.01954 0.01954 (tt sample 15)            0.01954 (tt sample 15)            n/a       n/a                   S, E
+r1_nonlinearity_stretch  ≤ 0.03 C, stretch   0.01067 0.03284 (ff_cold)                 0.03284 (ff_cold)                 0.01258   0.03642 (ff_cold)     S, E, D, M
+r2_nonlinearity          ≤ 0.2 C             0.04042 0.1399 (ff_cold)                  0.1399 (ff_cold)                  0.04189   0.1436 (ff_cold)      S, E, D, M
+r2_nonlinearity_mismatch ≤ 0.2 C             0.06787 0.06787 (tt sample 8)             0.06787 (tt sample 8)             n/a       n/a                   S, E
+best code, range 1       no row              7       not run                           7 (tt)                            8         11 (ff_cold), 7 (ss)  T, M
+best code, range 2       no row              12      not run                           12 (tt)                           12        15 (ff_cold), 10 (ss) T, M
+lf_noise                 ≤ 15 mC rms         2.458   3.394 (ss_hot)                    3.394 (ss_hot)                    2.458     3.375 (ss_hot)        S, E, D, M
+lf_noise_stretch         ≤ 6 mC rms, stretch 2.458   3.394 (ss_hot)                    3.394 (ss_hot)                    2.458     3.375 (ss_hot)        S, E, D, M
+spot_noise               ≤ 25 nV/rtHz        17.08   22.2 (ss_hot)                     22.2 (ss_hot)                     17.12     22.15 (ss_hot)        S, E, D, M
+range_settling           ≤ 200 us            1.451   1.742 (ss_hot temp=125)           1.713 (ss_hot temp=125)           n/a       n/a                   S, E
+supply_shift             ≤ 0.3 C             0.03284 0.03639 (ff_cold temp=25)         0.03639 (ff_cold temp=25)         n/a       n/a                   S, E
+supply_current           ≤ 3.8 mA            3.533   3.533 (tt)                        3.533 (tt)                        n/a       n/a                   S, E, D
+function_r1_typical      ≤ 2.5 C             1.062   1.062 (tt)                        1.062 (tt)                        1.143     1.143 (tt)            S, E, D, M
+function_r2_typical      ≤ 2.5 C             1.375   1.375 (tt)                        1.375 (tt)                        1.221     1.221 (tt)            S, E, D, M
+function_r1              ≤ 8 C               1.062   5.711 (ff_cold)                   5.711 (ff_cold)                   1.143     5.785 (ss_hot)        S, E, D, M
+function_r2              ≤ 8 C               1.375   7.28 (ss_hot)                     7.28 (ss_hot)                     1.221     7.486 (ss_hot)        S, E, M
+startup_time             ≤ 200 us            5.436   9.072 (ss_cold tramp=10u)         9.335 (ss_cold tramp=10u)         n/a       n/a                   S, E
+startup_state            ≤ 8 C               1.022   6.515 (ss_hot tramp=10u)          6.515 (ss_hot tramp=10u)          n/a       n/a                   S, E
+vce_startup              ≤ 1.2 V             0.7736  0.8248 (ff_cold tramp=10u)        0.8294 (ff_cold tramp=10u)        n/a       n/a                   S, E
+vce_sweep                ≤ 1.2 V             0.7968  0.803 (ff_cold)                   0.803 (ff_cold)                   n/a       n/a                   S, E, D
+pm_excitation            ≥ 45 deg            84.4    83.69 (ff_cold)                   83.69 (ff_cold)                   n/a       n/a                   S, E
+pm_cascode               ≥ 45 deg            89.07   88.88 (ff_cold)                   88.88 (ff_cold)                   n/a       n/a                   S, E
+pm_ia_first              ≥ 45 deg            65.42   57.57 (ff_cold)                   57.57 (ff_cold)                   n/a       n/a                   S, E
+pm_ia_second             ≥ 45 deg            90.25   87.56 (ff_cold)                   87.56 (ff_cold)                   n/a       n/a                   S, E
+pm_bandgap               ≥ 45 deg            65.42   60.09 (ff_cold)                   58.46 (ff_cold)                   n/a       n/a                   S, E
+pm_curvature_r1          ≥ 45 deg            66.5    62.41 (ff_cold)                   62.41 (ff_cold)                   n/a       n/a                   S, E
+pm_curvature_r2          ≥ 45 deg            61.41   57.01 (ff_cold)                   57.01 (ff_cold)                   n/a       n/a                   S, E
+model_agreement          ≤ 0.02 C            n/a     n/a                               n/a                               0.002666  0.004112 (ff_cold)    M
+startup_time_hot         ≤ 200 us            6.036   9.072 (ss_hot temp=0 tramp=10u)   9.335 (ss_hot temp=0 tramp=10u)   n/a       n/a                   S, E
+startup_state_hot        ≤ 8 C               1.009   6.515 (ss_hot temp=125 tramp=10u) 6.515 (ss_hot temp=125 tramp=10u) n/a       n/a                   S, E
+vce_startup_hot          ≤ 1.2 V             0.8077  0.8248 (ff_cold temp=0 tramp=10u) 0.8294 (ff_cold temp=0 tramp=10u) n/a       n/a                   S, E
+pm_bandgap_drawn         ≥ 45 deg            65.79   59.92 (ff_cold)                   58.93 (ff_cold)                   n/a       n/a                   B, C
+======================== =================== ======= ================================= ================================= ========= ===================== ==========
+
+At tt and at the transistors' worst corner, the model's figures lie within 4 mC of the
+transistors on nonlinearity, within 0.21 C on untrimmed error and within 1% on noise.
+Note that the model puts the largest range-1 untrimmed error at ss (5.785 C), and the
+transistors at ff_cold (5.711 C). The model's best code on range 1 at tt is 8, where the
+held code is 7. The model puts 12.6 mC at code 7 and 9.0 mC at code 8, and the
+transistors 10.7 mC and 11.3 mC (section 10), so the two codes lie within 4 mC of each
+other in both.
+
+Every binding row is met. The range-1 stretch row (0.03 C) is missed at ff_cold by
+2.8 mC, and stretch rows gate nothing. Run E was repeated with the model bench in place
+(``signoff run signoff/paula.toml -j 2``, 15 min on two cores). It gave the extracted
+column and the ``model_agreement`` figures above to the digits shown, caught both planted
+circuit faults and ended SIGNOFF PASS. Run B was repeated as well. It gave the same
+``pm_bandgap_drawn`` figure and ended SIGNOFF PASS.
 
 6 Curves
 --------
@@ -211,11 +235,10 @@ points, divided by the range's slope. The curves are from runs D of ``lin_r1`` a
 .. image:: vo_corners.png
    :width: 576
 
-The output noise density of both ranges at tt (27 C) and ss_hot (125 C) is plotted below from
-0.1 Hz to 100 kHz (``noise_spectrum`` testbench, ``make datasheet``, extracted). The
-testbench is the ``noise`` testbench with a wider sweep, and its integrated figures
-agree with ``lf_noise`` and ``spot_noise`` in section 5.2. The 0.1 to 10 Hz band is
-shaded.
+The output noise density of both ranges at tt (27 C) and ss_hot (125 C) is plotted below
+from 0.1 Hz to 100 kHz (``noise_spectrum`` testbench, ``make datasheet``, extracted). The
+testbench is the ``noise`` testbench with a wider sweep, and its integrated figures agree
+with ``lf_noise`` and ``spot_noise`` in section 5.2. The 0.1 to 10 Hz band is shaded.
 
 .. image:: noise_spectrum.png
    :width: 432
@@ -224,12 +247,20 @@ shaded.
 ------
 
 The Brokaw cell is the only drawn part. It measures 217.8 x 444.0 um, 96 685 um2
-(``brokaw.area_um2`` of ``signoff run signoff/brokaw.toml``). The area of the whole
-circuit is an estimate, because the other blocks are not drawn. ``layout/area.py`` sums
-the footprints of the kit devices in the schematic netlists (``make datasheet``, written to
-``build/datasheet/area.txt``), without guard rings, wells, spacing or wiring. The MOS
-footprint includes the contacted diffusion between fingers, the rppd footprint the heads at
-both ends, and the npn13G2 footprint is the outline of the kit cell.
+(``brokaw.area_um2`` of ``signoff run signoff/brokaw.toml``), and is plotted below from
+the GDS of ``make layout`` (``make picture``). The npn13G2 array and its rppd bank lie at
+the bottom, and the amplifier, cascodes and start-up branch above them
+(``layout/README.rst``).
+
+.. image:: brokaw_layout.png
+   :width: 320
+
+The area of the whole circuit is an estimate, because the other blocks are not drawn.
+``layout/area.py`` sums the footprints of the kit devices in the schematic netlists
+(``make datasheet``, written to ``build/datasheet/area.txt``), without guard rings, wells,
+spacing or wiring. The MOS footprint includes the contacted diffusion between fingers, the
+rppd footprint the heads at both ends, and the npn13G2 footprint is the outline of the kit
+cell.
 
 The device area of each block of ``paula`` is given below in um2.
 
@@ -247,31 +278,44 @@ total            223 334 76 651 120 529 1 715   422 229
 The drawn Brokaw cell is 2.59 times the device area of its own schematic. With that
 ratio applied to the other blocks, the whole circuit is estimated at 1.09 mm2
 (1 093 800 um2), against 0.42 mm2 of devices alone. The instrumentation amplifier holds
-more than half of the device area, in its 24 000 um2 PMOS input devices and its two 54 pF Miller
-capacitors. The Brokaw cell's ratio is set by many small devices and a ring of dummy
+more than half of the device area, in its 24 000 um2 PMOS input devices and its two 54 pF
+Miller capacitors. The Brokaw cell's ratio is set by many small devices and a ring of dummy
 transistors, so it probably overstates the blocks that consist of a few large devices.
 
 8 Supply current
 ----------------
 
-The supply current with the excitation, from the ``current`` transient, is given below at
-the four sign-off corners (``make datasheet``, ``signoff sim
-build/datasheet/datasheet.toml current --corner CORNER --samples 0``, extracted, range 1).
-The 3.8 mA row applies at tt alone, where the current is 3.53 mA.
+The supply current with the excitation, from the ``current`` transient on range 1, is given
+below at the four sign-off corners and at the eight crossings of ``doc/crossings.rst``
+(Table 1 there), which pair the MOS process with the other supply or with the opposite
+corner of the rppd, MIM and npn13G2 cards (``make datasheet``, ``signoff sim
+build/datasheet/datasheet.toml current --corner CORNER --samples 0``, extracted). The
+3.8 mA row applies at tt alone, where the current is 3.53 mA.
 
-======= ==============
-Corner  IDD (mA)
-======= ==============
-tt      3.533
-ss_cold 3.073
-ss_hot  3.833
-ff_cold 3.736
-largest 3.833 (ss_hot)
-======= ==============
+========================= ====================
+Corner                    IDD (mA)
+========================= ====================
+tt                        3.533
+ss_cold                   3.073
+ss_hot                    3.833
+ff_cold                   3.736
+largest, sign-off corners 3.833 (ss_hot)
+ss_3v6_cold               3.114
+ss_3v6_hot                3.877
+ff_3v0_cold               3.691
+ff_3v0_hot                4.693
+ss_rcbcs_cold             3.800
+ss_rcbcs_hot              4.835
+ff_rcwcs_cold             3.028
+ff_rcwcs_hot              3.750
+largest, crossings        4.835 (ss_rcbcs_hot)
+========================= ====================
 
-The current rises with temperature. At the eight crossings of supply, temperature and
-kit cards in ``doc/crossings.rst`` (section 3.6, schematic) it spans 3.03 mA
-(ff_rcwcs_cold) to 4.84 mA (ss_rcbcs_hot).
+The current rises with temperature at every pairing, by 0.72 to 1.04 mA from 0 to 125 C.
+At 125 C it is 4.69 to 4.84 mA where the rppd cards are at bcs, and 3.75 to 3.88 mA where
+they are at wcs. The crossings give the
+same figures as the schematic runs of ``make crossings`` to the digits shown, because the
+extracted wiring capacitance does not move a DC current.
 
 9 Sensitivity to VREFX and VDD
 ------------------------------

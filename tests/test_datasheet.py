@@ -45,7 +45,12 @@ def test_configuration_keeps_the_drawn_cell_and_adds_the_own_benches():
     assert config["cell"] == PROJECT["cell"]
     assert [bench["name"] for bench in config["bench"]] == [
         "lin_r1", "lin_r2", "current", "sense", "element_fault", "noise_spectrum"]
-    assert [corner["name"] for corner in config["corner"]] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    names = [corner["name"] for corner in config["corner"]]
+    assert names[:4] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert names[4:] == datasheet.CROSSINGS and len(names) == 12
+    crossing = next(corner for corner in config["corner"] if corner["name"] == "ss_rcbcs_hot")
+    assert crossing == {"name": "ss_rcbcs_hot", "process": "ss", "vdd": 3.0, "temp": 125,
+                        "res": "bcs", "cap": "bcs", "hbt": "wcs"}
     assert "spec" not in config and "include" not in config
     assert tomllib.loads(datasheet.toml(config)) == config
 
@@ -59,12 +64,17 @@ def test_configuration_faults():
     clash = dict(PROJECT, bench=PROJECT["bench"] + [{"name": "sense", "deck": "benches/sense.sp"}])
     with pytest.raises(MeasureError):
         datasheet.config(clash, LIMITS)
+    with pytest.raises(MeasureError):
+        datasheet.config(PROJECT, LIMITS, crossings=[{"name": "tt", "process": "tt", "vdd": 3.3, "temp": 27}])
+    with pytest.raises(MeasureError):
+        datasheet.config(PROJECT, LIMITS, crossings=[])
 
 
 def test_runs_are_unique():
     names = datasheet.runs()
-    assert len(names) == len(set(names)) == 17
+    assert len(names) == len(set(names)) == 25
     assert "element_fault.ss_hot" in names and "sense.ss_hot" not in names
+    assert "current.ff_rcwcs_hot" in names and "lin_r1.ff_rcwcs_hot" not in names
 
 
 # ------------------------------------------------------------------------------
@@ -119,6 +129,19 @@ def test_current_table_names_the_largest_corner():
         figures = {("current", corner): {"idd_ma": idd} for corner, idd in order}
         text = datasheet.current_table(figures)
         assert "4.100 (ss_hot)" in text and "3.533" in text
+        assert "largest, crossings" not in text
+
+
+def test_current_table_keeps_the_crossings_apart():
+    first, last = datasheet.CROSSINGS[0], datasheet.CROSSINGS[-1]
+    for large, small in ((first, last), (last, first)):
+        figures = {("current", "tt"): {"idd_ma": 3.533}, ("current", large): {"idd_ma": 4.835},
+                   ("current", small): {"idd_ma": 3.028}}
+        lines = datasheet.current_table(figures).splitlines()
+        assert [line.split()[-2:] for line in lines if line.startswith("largest")] == [
+            ["3.533", "(tt)"], ["4.835", f"({large})"]]
+        row = next(line.split() for line in lines if line.startswith("ss_cold"))
+        assert row == ["ss_cold", "none"]
 
 
 def test_sense_table_known_answer():

@@ -10,7 +10,9 @@ Brokaw bandgap cell, weighted by a 4-bit code per range, and leaves 0.011 C on r
 
 The whole circuit is hand-written SPICE on sg13_hv MOS devices, npn13G2 and rppd
 resistors. The Brokaw cell is drawn (`layout/brokaw.tcl`, `layout/README.rst`) and is
-clean in DRC and LVS. Its area is 96 685 um2 (`brokaw.area_um2`, 217.8 x 444.0 um).
+clean in DRC and LVS. Its area is 96 685 um2 (`brokaw.area_um2`, 217.8 x 444.0 um), and
+the whole circuit is estimated at 1.09 mm2 from its device areas (`make datasheet`,
+`doc/datasheet.rst`, section 7).
 
 ## 1 Block diagram
 
@@ -124,7 +126,7 @@ make test     # the Brokaw layout, signoff run on every configuration in signoff
 | `make plot` | `make`, then `doc/vo_curve.png` |
 | `make crossings` | every block's shortest testbenches at the crossings of the supply and temperature ranges, and the kit cards one at a time (`doc/crossings.rst`) |
 | `make mismatch_ff` | 16 mismatch samples of both linearity testbenches at ff_cold (`doc/crossings.rst`) |
-| `make datasheet` | the datasheet's runs outside CI (sensitivity, element open and shorted, noise spectrum, current over corners), the area estimate and the curves in `doc/` (`doc/datasheet.rst`) |
+| `make datasheet` | the datasheet's runs outside CI (sensitivity, element open and shorted, noise spectrum, current over the corners and crossings), the area estimate and the curves in `doc/` (`doc/datasheet.rst`) |
 
 ## 5 Open items
 
@@ -133,7 +135,6 @@ The parts below are not built yet or not met, and stand in `signoff/pending`.
 - The Python error-and-noise model, its testbench and the `model_agreement` row.
 - The two planted circuit faults (the planted layout fault is in `signoff/brokaw.toml`).
 - Full Monte Carlo records in `make sweep`.
-- The area of the whole circuit (only the drawn Brokaw cell's area is given).
 - The untrimmed error misses 8 C where the rppd and npn13G2 cards sit at opposite
   corners, which are not sign-off corners (`make crossings`, `doc/crossings.rst`,
   section 4). Every other row holds at the crossings.
