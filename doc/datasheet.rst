@@ -169,7 +169,8 @@ model's DC figures are equal at ss_hot and ss_cold, because the block testbenche
 temperature themselves, so "ss" stands for both and a worst DC figure is named ss_hot.
 ``model_agreement`` is the largest difference between the model's range-1 nonlinearity
 curve and that of the whole circuit, which the same bench simulates at the same corner.
-A row that the model does not predict reads n/a.
+A row that the model does not predict reads n/a. The model's equations, its block
+testbenches and its table of codes are in ``doc/model.rst``.
 
 ======================== =================== ======= ================================= ================================= ========= ===================== ==========
 Row                      Limit               Typical Schematic, worst                  Extracted, worst                  Model, tt Model, worst          Run
