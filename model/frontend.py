@@ -41,18 +41,24 @@ def element_nonlinear(temperature):
 # Curves from block simulations
 # ------------------------------------------------------------------------------
 
+def checked_points(abscissa, ordinate, what):
+    """Two matching float arrays of two points or more, the first increasing and both finite."""
+    abscissa = numpy.asarray(abscissa, dtype=float)
+    ordinate = numpy.asarray(ordinate, dtype=float)
+    if abscissa.ndim != 1 or abscissa.shape != ordinate.shape or len(abscissa) < 2:
+        raise ValueError(f"{what} needs matching arrays of two points or more")
+    if not numpy.all(numpy.diff(abscissa) > 0):
+        raise ValueError(f"the points of {what} must increase")
+    if not numpy.all(numpy.isfinite(ordinate)):
+        raise ValueError(f"{what} holds a value that is not a number")
+    return abscissa, ordinate
+
+
 class Curve:
     """A quantity against temperature, from a simulation grid, cubic between the points."""
 
     def __init__(self, temperature, value):
-        temperature = numpy.asarray(temperature, dtype=float)
-        value = numpy.asarray(value, dtype=float)
-        if temperature.shape != value.shape or len(temperature) < 2:
-            raise ValueError("a curve needs matching temperature and value arrays of two points or more")
-        if not numpy.all(numpy.diff(temperature) > 0):
-            raise ValueError("the temperature of a curve must increase")
-        if not numpy.all(numpy.isfinite(value)):
-            raise ValueError("a curve holds a value that is not a number")
+        temperature, value = checked_points(temperature, value, "a curve")
         self.low, self.high = temperature[0], temperature[-1]
         self.spline = CubicSpline(temperature, value) if len(temperature) > 3 else None
         self.points = temperature, value
@@ -74,14 +80,9 @@ class Spectrum:
     """A noise density in V per root hertz, power-law between the points."""
 
     def __init__(self, frequency, density):
-        frequency = numpy.asarray(frequency, dtype=float)
-        density = numpy.asarray(density, dtype=float)
-        if frequency.shape != density.shape or len(frequency) < 2:
-            raise ValueError("a spectrum needs matching frequency and density arrays")
-        if not numpy.all(numpy.diff(frequency) > 0) or frequency[0] <= 0:
-            raise ValueError("the frequency of a spectrum must be positive and increase")
-        if not numpy.all(numpy.isfinite(density)) or numpy.any(density < 0):
-            raise ValueError("a spectrum holds a density that is negative or not a number")
+        frequency, density = checked_points(frequency, density, "a spectrum")
+        if frequency[0] <= 0 or numpy.any(density < 0):
+            raise ValueError("a spectrum needs positive frequencies and no negative density")
         self.frequency, self.density = frequency, density
 
     @classmethod

@@ -115,6 +115,17 @@ def test_curve_refuses_bad_points():
         Curve([0.0, 85.0], [1.0, 2.0])(100.0)
 
 
+def test_spectrum_refuses_bad_points():
+    with pytest.raises(ValueError):
+        Spectrum([0.0, 10.0, 100.0], [1e-8, 1e-8, 1e-8])
+    with pytest.raises(ValueError):
+        Spectrum([1.0, 10.0], [1e-8, -1e-8])
+    with pytest.raises(ValueError):
+        Spectrum([10.0, 1.0], [1e-8, 1e-8])
+    with pytest.raises(ValueError):
+        Spectrum([1.0, 10.0], [1e-8, 1e-8])(100.0)
+
+
 def test_missing_code_is_refused():
     with pytest.raises(ValueError):
         ideal(constant(1.2)).nonlinearity(1, 4)
