@@ -78,13 +78,6 @@ $(BENCHES): layout
 trim: layout
 	$(PYTHON) benches/trim.py
 
-# code search and mismatch runs, kept with their failures in build/sweep
-sweep: layout
-	mkdir -p build/sweep
-	-$(PYTHON) benches/trim.py 2>&1 | tee build/sweep/trim.log
-	-$(SIM) lin_r1 --corner tt --samples 16 2>&1 | tee build/sweep/lin_r1_mismatch.log
-	-$(SIM) lin_r2 --corner tt --samples 16 2>&1 | tee build/sweep/lin_r2_mismatch.log
-
 # runs named by the design review
 review: layout
 	mkdir -p build/review
@@ -99,6 +92,45 @@ review: layout
 # VO against temperature and its nonlinearity, as a small PNG
 plot: all
 	$(PYTHON) benches/curve.py --plot doc/vo_curve.png $(LIN)
+
+# ------------------------------------------------------------------------------
+# Mismatch and code-search records, outside CI
+# ------------------------------------------------------------------------------
+
+SWEEP      := build/sweep
+SAMPLES    ?= 200
+SWEEP_SETS := lin_r1.tt lin_r2.tt lin_r1.ff_cold lin_r2.ff_cold
+TRIM_CODES := $(shell seq -s , 0 15)
+
+# The sets run one after another, three samples at a time. A failed sample is
+# recorded with its reason and counts against yield. A set that did not finish
+# is named in doc/sweep.rst with its reason, and then the target fails.
+sweep: layout
+	rm -rf $(SWEEP)
+	$(PYTHON) benches/sweep.py config $(SWEEP)/sweep.toml
+	signoff validate $(SWEEP)/sweep.toml
+	$(MAKE) --no-print-directory -j 1 -k $(SWEEP)/trim/lin_r1.log $(SWEEP)/trim/lin_r2.log \
+	  $(addprefix $(SWEEP)/records/,$(addsuffix .csv,$(SWEEP_SETS))); made=$$?; \
+	  $(PYTHON) benches/sweep.py summary $(SWEEP) $(SAMPLES) doc/sweep.rst && exit $$made
+
+# code search of one range, as benches/trim.py runs it
+$(SWEEP)/trim/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) $* --corner tt --samples 0 --at code=$(TRIM_CODES) -j 3 --out $(SWEEP)/runs/trim.$* \
+	  > $@.part 2>&1; echo "signoff exit $$?" >> $@.part
+	@mv $@.part $@
+
+# one set, logged as BENCH.CORNER
+$(SWEEP)/logs/%.log:
+	@mkdir -p $(@D)
+	signoff sim $(SWEEP)/sweep.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples $(SAMPLES) -j 3 --out $(SWEEP)/runs/$* > $@.part 2>&1; echo "signoff exit $$?" >> $@.part
+	@mv $@.part $@
+
+.PRECIOUS: $(SWEEP)/logs/%.log
+
+$(SWEEP)/records/%.csv: $(SWEEP)/logs/%.log
+	$(PYTHON) benches/sweep.py record $(SWEEP) $* $(SAMPLES) $@
 
 # ------------------------------------------------------------------------------
 # Crossings of the supply and temperature ranges, outside CI

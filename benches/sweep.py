@@ -1,0 +1,489 @@
+# ==============================================================================
+# sweep.py   mismatch and code-search records of make sweep
+# ==============================================================================
+#
+# Usage: python3 benches/sweep.py config FILE.toml
+#        python3 benches/sweep.py record FOLDER BENCH.CORNER SAMPLES FILE.csv
+#        python3 benches/sweep.py summary FOLDER SAMPLES FILE.rst
+# FOLDER holds logs/BENCH.CORNER.log and runs/BENCH.CORNER from signoff sim, the
+# records in records/BENCH.CORNER.csv and the code searches in trim/BENCH.log.
+
+import csv
+import math
+import os
+import re
+import statistics
+import sys
+import textwrap
+
+import crossings
+import trim
+from crossings import FIGURES, LIMITS, PROJECT, limit_text, number, rst
+from measure import MeasureError
+
+BENCHES = crossings.MISMATCH_BENCHES
+CORNERS = ["tt", "ff_cold"]
+SETS = [f"{bench}.{where}" for where in CORNERS for bench in BENCHES]
+CODES = "benches/codes.sp"
+REASON = "mismatch records of make sweep, outside sign-off"
+SEED = re.compile(r"(?im)^\.option\b.*\bseed=(\d+)")
+HELD = re.compile(r"\bcode_r(\d)\s*=\s*(\d+)")
+
+
+def columns(bench):
+    return ["sample", "seed", *FIGURES[bench], "fault"]
+
+
+def split(name):
+    bench, _, where = name.partition(".")
+    if bench not in BENCHES or where not in CORNERS:
+        raise MeasureError(f"{name} is not BENCH.CORNER of {', '.join(BENCHES)} at {', '.join(CORNERS)}")
+    return bench, where
+
+
+# ------------------------------------------------------------------------------
+# Records of the sample runs
+# ------------------------------------------------------------------------------
+
+def run_seed(folder):
+    path = os.path.join(folder, "run.sp")
+    if not os.path.isfile(path):
+        return ""
+    with open(path) as stream:
+        match = SEED.search(stream.read())
+    return match[1] if match else ""
+
+
+def run_error(folder):
+    """First error line of a run's ngspice log, or ""."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        return ""
+    with open(path, errors="replace") as stream:
+        return next((line.strip()[:160] for line in stream if re.search(r"(?i)\berror\b", line)), "")
+
+
+def sample_figures(folder, bench):
+    """Figures of one sample run, and why any is missing."""
+    path = os.path.join(folder, "post.log")
+    try:
+        found = crossings.read_post(path)
+    except MeasureError as error:
+        reason = str(error)
+        if os.path.isfile(path):
+            with open(path) as stream:
+                reason = next((line.strip() for line in stream if line.startswith("measure error:")), reason)
+        elif run_error(folder):
+            # signoff runs no post script after a failed deck
+            reason += f" ({run_error(folder)})"
+        return {}, reason
+    missing = [name for name in FIGURES[bench] if name not in found]
+    return found, f"{path}: no {', '.join(missing)}" if missing else ""
+
+
+def last_words(path):
+    """The last line that signoff sim printed before its exit line."""
+    with open(path) as stream:
+        lines = [line.strip() for line in stream if line.strip() and not crossings.EXIT_LINE.match(line.strip())]
+    return lines[-1][:200] if lines else "no output"
+
+
+def record(folder, name, samples):
+    """One line for each sample of a set, figures or not; the log must show that signoff sim finished."""
+    bench, where = split(name)
+    log = os.path.join(folder, "logs", f"{name}.log")
+    _, _, _, code = crossings.read_log(log)
+    if code not in (0, 1):
+        raise MeasureError(f"{name}: signoff sim exited {code} ({last_words(log)})")
+    out = os.path.join(folder, "runs", name)
+    made = os.path.join(out, "spec", bench)
+    extra = [entry for entry in (os.listdir(made) if os.path.isdir(made) else [])
+             if re.fullmatch(rf"{where}_sample_(\d+)", entry) and int(entry.rpartition("_")[2]) > samples]
+    if extra:
+        raise MeasureError(f"{name}: more than {samples} samples ran ({', '.join(sorted(extra))})")
+    lines = []
+    for sample in range(1, samples + 1):
+        run = crossings.sample_folder(out, bench, where, sample)
+        found, fault = sample_figures(run, bench)
+        lines.append([str(sample), run_seed(run)] + [repr(found[figure]) if figure in found else ""
+                                                      for figure in FIGURES[bench]] + [fault])
+    return lines
+
+
+def write_record(path, bench, lines):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream, lineterminator="\n")
+        writer.writerow(columns(bench))
+        writer.writerows(lines)
+
+
+def read_record(path, bench, samples):
+    """Samples 1 to samples as (sample, seed, figures, fault); anything else in the file is an error."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != columns(bench):
+        raise MeasureError(f"{path}: the header is not {','.join(columns(bench))}")
+    found = []
+    for place, line in enumerate(lines[1:], 2):
+        if len(line) != len(columns(bench)):
+            raise MeasureError(f"{path}:{place}: {len(line)} fields, not {len(columns(bench))}")
+        if line[0] != str(len(found) + 1):
+            raise MeasureError(f"{path}:{place}: sample '{line[0]}' where {len(found) + 1} is due")
+        figures = {}
+        for figure, text in zip(FIGURES[bench], line[2:-1]):
+            if not text:
+                continue
+            try:
+                figures[figure] = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{place}: {figure} '{text}' is not a number") from None
+            if not math.isfinite(figures[figure]):
+                raise MeasureError(f"{path}:{place}: {figure} is {text}")
+        fault = line[-1]
+        if (len(figures) < len(FIGURES[bench])) != bool(fault):
+            raise MeasureError(f"{path}:{place}: a fault must be given exactly when a figure is missing")
+        found.append((len(found) + 1, line[1], figures, fault))
+    if len(found) != samples:
+        raise MeasureError(f"{path}: {len(found)} samples, not {samples}")
+    return found
+
+
+def read_set(folder, name, samples):
+    """The record of one set, or None and why it has none."""
+    path = os.path.join(folder, "records", f"{name}.csv")
+    try:
+        return read_record(path, split(name)[0], samples), ""
+    except MeasureError as error:
+        if os.path.isfile(path):
+            return None, str(error)
+
+    # no record, so the record step gives the reason
+    try:
+        record(folder, name, samples)
+    except MeasureError as error:
+        return None, str(error)
+    return None, f"{path}: missing"
+
+
+# ------------------------------------------------------------------------------
+# Limits, yield and spread
+# ------------------------------------------------------------------------------
+
+def limits_of(rows, bench, where):
+    """Limits that hold for the bench's figures at this corner, each with the rows that set it."""
+    found = {}
+    for row in rows:
+        source, _, figure = row["figure"].partition(".")
+        if source != bench or figure not in FIGURES[bench] or where not in row.get("corners", [where]):
+            continue
+        key = (figure, row.get("min"), row.get("max"), bool(row.get("stretch")))
+        found.setdefault(key, dict(row, figure=figure, rows=[]))["rows"].append(row["name"])
+    order = FIGURES[bench]
+    return sorted(found.values(), key=lambda limit: order.index(limit["figure"]))
+
+
+def meets(limit, value):
+    if value is None:
+        return False
+    if "min" in limit and value < limit["min"]:
+        return False
+    if "max" in limit:
+        # signoff fails a figure that meets a lone max only by being negative
+        if value > limit["max"] or "min" not in limit and value < 0:
+            return False
+    return True
+
+
+def passing(limit, samples):
+    return sum(meets(limit, figures.get(limit["figure"])) for _, _, figures, _ in samples)
+
+
+def spread(limits, figure, samples):
+    """Count, mean, sigma and the worst (sample, value) of a figure over the samples that gave it."""
+    sides = {"min" in limit for limit in limits if limit["figure"] == figure}
+    if len(sides) != 1:
+        raise MeasureError(f"{figure}: limits on both sides or none, so no worst sample")
+    values = [(sample, figures[figure]) for sample, _, figures, _ in samples if figure in figures]
+    if not values:
+        return 0, None, None, (None, None)
+    numbers = [value for _, value in values]
+    sigma = statistics.stdev(numbers) if len(numbers) > 1 else None
+    first = next(limit for limit in limits if limit["figure"] == figure)
+    return len(values), statistics.fmean(numbers), sigma, crossings.worst(first, values)
+
+
+# ------------------------------------------------------------------------------
+# Code search
+# ------------------------------------------------------------------------------
+
+def held_codes(path=CODES):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as stream:
+        codes = {f"lin_r{index}": int(code) for index, code in HELD.findall(stream.read())}
+    if sorted(codes) != BENCHES:
+        raise MeasureError(f"{path}: no code_r1 and code_r2")
+    return codes
+
+
+def search(folder, bench):
+    """The code search of one range from its signoff sim log."""
+    path = os.path.join(folder, "trim", f"{bench}.log")
+    _, _, _, code = crossings.read_log(path)
+    if code not in (0, 1):
+        raise MeasureError(f"{path}: signoff sim exited {code}")
+    with open(path) as stream:
+        return trim.parse(stream.read(), bench)
+
+
+# ------------------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------------------
+
+def percent(passed, total):
+    return f"{passed}/{total} ({100 * passed / total:.1f} %)"
+
+
+def paragraph(text):
+    # "Table N" is kept on one line, so that no line starts with a number
+    text = textwrap.fill(text.replace("Table ", "Table\u00a0"), 92, break_long_words=False, break_on_hyphens=False)
+    return text.replace("\u00a0", " ")
+
+
+def table(caption, headers, lines):
+    if not lines:
+        return "No set left a record, so this table is empty."
+    body = "\n".join("   " + line for line in rst(headers, lines).splitlines())
+    return f".. table:: {caption}\n\n{body}"
+
+
+def view(config):
+    drawn = [f"``{entry['name']}`` as its schematic devices with the wiring capacitance of its extracted"
+             f" layout (``{entry['extracted']}``)" for entry in config.get("cell", []) if entry.get("extracted")]
+    if not drawn:
+        return "Every cell is simulated as its schematic."
+    return ("The cells are simulated as their schematics, and " + " and ".join(drawn)
+            + ". signoff calls this view the schematic (\"met on the schematic\").")
+
+
+def seed_text(config, records):
+    """What the seeds of the records are, as read from the run decks."""
+    seeds = [(sample, seed) for samples in records.values() for sample, seed, _, _ in samples if seed]
+    if not seeds or any(seed != str(sample) for sample, seed in seeds):
+        return "The samples do not all carry signoff's default seeds, so they are not the sign-off's draw."
+    text = "Sample k is run with seed k (``.option seed=k``), the seed of signoff's own sample k"
+    rows = [row for row in config.get("spec", []) if row.get("samples")]
+    if not rows:
+        return text + "."
+    names = " and ".join(f"``{row['name']}``" for row in rows)
+    return text + f", so the first {min(row['samples'] for row in rows)} samples at tt are those of the rows {names}."
+
+
+def results(rows, records, samples):
+    """Yield lines, spread lines, samples without a figure and the limits under full yield."""
+    yields, spreads, empty, short = [], [], [], []
+    for name, found in records.items():
+        bench, where = split(name)
+        limits = limits_of(rows, bench, where)
+        if not limits:
+            raise MeasureError(f"{bench} has no limit at {where}")
+        for limit in limits:
+            label = limit_text(limit) + " (stretch)" * bool(limit.get("stretch"))
+            passed = passing(limit, found)
+            yields.append([bench, where, limit["figure"], label, ", ".join(limit["rows"]), percent(passed, samples)])
+            if passed < samples:
+                short.append(f"{bench} {where} {limit['figure']} {label}: {percent(passed, samples)}")
+        for figure in dict.fromkeys(limit["figure"] for limit in limits):
+            count, mean, sigma, (sample, worst) = spread(limits, figure, found)
+            spreads.append([bench, where, figure, str(count), number(mean, figure), number(sigma, figure),
+                            number(worst, figure), str(sample) if sample else "none"])
+        empty += [[bench, where, str(sample), seed or "none", fault] for sample, seed, _, fault in found if fault]
+    return yields, spreads, empty, short
+
+
+def searches(folder, held):
+    """Best-code lines of both ranges, and the searches that gave no result."""
+    lines, faults = [], []
+    for bench in BENCHES:
+        try:
+            found = search(folder, bench)
+        except MeasureError as error:
+            faults.append(f"code search of {bench}: {error}")
+            lines.append([bench, "none", "none", str(held[bench]), "no result"])
+            continue
+        best = trim.best(found)
+        lines.append([bench, str(best), number(found[best]["nonlin_c"]), str(held[bench]),
+                      "held" if best == held[bench] else "not the held code"])
+    return lines, faults
+
+
+def summary(folder, samples, command, limits=None, codes=None):
+    """The document, the faults that make the command fail after writing it, and the limits under full yield."""
+    config = crossings.load(os.path.join(folder, "sweep.toml"))
+    limits = limits or crossings.load(LIMITS)
+    rows = limits.get("spec", [])
+    others = [entry["name"] for entry in limits.get("corner", []) if entry["name"] not in CORNERS]
+    held = codes or held_codes()
+    corners = {entry["name"]: entry for entry in config.get("corner", [])}
+    missing = [where for where in CORNERS if where not in corners]
+    if missing:
+        raise MeasureError(f"{folder}/sweep.toml has no corner {', '.join(missing)}")
+
+    # records, and the sets that left none
+    records, unread, faults = {}, [], []
+    for name in SETS:
+        found, reason = read_set(folder, name, samples)
+        if found is None:
+            reason = reason.removeprefix(f"{name}: ")
+            unread.append([name, reason])
+            faults.append(f"{name}: {reason}")
+        else:
+            records[name] = found
+    yields, spreads, empty, short = results(rows, records, samples)
+    best, searched = searches(folder, held)
+    faults += searched
+    corner_lines = [[where, corners[where]["process"], corners[where].get("res", "typ"),
+                     corners[where].get("hbt", "typ"), f"{corners[where]['vdd']:.1f}"] for where in CORNERS]
+    numbers = iter(range(1, 10))
+    corner_table, yield_table, spread_table = next(numbers), next(numbers), next(numbers)
+    empty_table = next(numbers) if empty else None
+    unread_table = next(numbers) if unread else None
+    search_table = next(numbers)
+    absent = ""
+    if unread:
+        names = [name for name, _ in unread]
+        absent = (" No figures are given for " + " and ".join([", ".join(names[:-1]), names[-1]] if names[:-1] else names)
+                  + f", which left no record (Table {unread_table}).")
+
+    parts = [
+        ".. " + "=" * 76,
+        f".. {command[-1]}   mismatch and code-search records of make sweep",
+        ".. " + "=" * 76,
+        "",
+        f".. Generated by benches/sweep.py summary from the records in {folder}; do not edit.",
+        "",
+        "Mismatch sweep of the linearity testbenches",
+        "===========================================",
+        "",
+        "1 Method",
+        "--------",
+        "",
+        paragraph(f"``make sweep`` runs ``lin_r1`` and ``lin_r2`` for {samples} mismatch samples at each corner of"
+                  f" Table {corner_table}, and the curvature code search of both ranges at tt. Each testbench sweeps"
+                  " the die temperature itself, so only the process cards and VDD of a corner act. The curvature"
+                  f" codes are held at {held['lin_r1']} (range 1) and {held['lin_r2']} (range 2), from"
+                  f" ``{CODES}``."
+                  + (f" The corners {' and '.join(others)} are not sampled here." if others else "")),
+        "",
+        table(f"Table {corner_table}. Corners of the mismatch samples",
+              ["Corner", "MOS", "res, cap", "hbt", "VDD (V)"], corner_lines),
+        "",
+        paragraph(f"{seed_text(config, records)} {view(config)}"),
+        "",
+        paragraph(f"Each sample set is run by ``signoff sim {folder}/sweep.toml BENCH --corner CORNER --samples"
+                  f" {samples} -j 3``. The configuration is written by ``python3 benches/sweep.py config`` from"
+                  f" ``{PROJECT}`` and ``{LIMITS}``, with the mismatch rows moved to both corners. ``python3"
+                  " benches/sweep.py record`` then keeps one line for every sample, with its figures or the reason"
+                  f" it gave none. The code search is ``signoff sim {PROJECT} BENCH --corner tt --samples 0 --at"
+                  " code=0,...,15 -j 3``. This document is generated from those records by"),
+        "",
+        ".. code-block:: sh",
+        "",
+        "   " + " ".join(command),
+        "",
+        f"which is the last step of ``make sweep`` (``SAMPLES={samples}``).",
+        "",
+        "2 Yield",
+        "-------",
+        "",
+        paragraph(f"The yield against each limit that holds for a figure at that corner is given in Table"
+                  f" {yield_table}. A sample passes a limit only when it gave the figure and the figure meets the"
+                  " limit, so a sample without a figure counts against every limit of its testbench. signoff judges"
+                  " only the mismatch rows on samples, and only at tt. The other rows hold the circuit without"
+                  f" mismatch, so their yields here are given for information.{absent}"),
+        "",
+        table(f"Table {yield_table}. Yield against each limit",
+              ["Bench", "Corner", "Figure", "Limit", "Rows", "Yield"], yields),
+        "",
+        "3 Spread",
+        "--------",
+        "",
+        paragraph(f"The mean, the standard deviation and the worst sample of each limited figure are given in Table"
+                  f" {spread_table}, over the samples that gave the figure. The worst sample holds the greatest"
+                  " value under a maximum and the least under a minimum."),
+        "",
+        table(f"Table {spread_table}. Spread over the mismatch samples",
+              ["Bench", "Corner", "Figure", "Samples", "Mean", "Sigma", "Worst", "Worst sample"], spreads),
+        "",
+        "4 Samples without a figure",
+        "--------------------------",
+        "",
+    ]
+    if empty:
+        parts += [f"The samples that gave no figure, or not every figure, are listed in Table {empty_table}.", "",
+                  table(f"Table {empty_table}. Samples without a figure",
+                        ["Bench", "Corner", "Sample", "Seed", "Reason"], empty)]
+    elif records:
+        parts += ["Every sample of the recorded sets gave every figure of its testbench."]
+    if unread:
+        parts += ["" if records else None, f"The sets that left no record are listed in Table {unread_table}, with the reason.", "",
+                  table(f"Table {unread_table}. Sets without a record", ["Set", "Reason"], unread)]
+    parts += [
+        "",
+        "5 Curvature code search",
+        "-----------------------",
+        "",
+        paragraph(f"The best code of each range at tt, from the code search of the same run, is given in Table"
+                  f" {search_table}. The table of all 16 codes is in ``doc/trim.rst``."),
+        "",
+        table(f"Table {search_table}. Best curvature code at tt",
+              ["Bench", "Best code", "nonlin_c (C)", "Held code", "Status"], best),
+    ]
+    if searched:
+        parts += ["", paragraph("The code search gave no result for " + "; ".join(searched) + ".")]
+    return "\n".join(part for part in parts if part is not None) + "\n", faults, short
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def count(text):
+    if not re.fullmatch(r"[1-9]\d*", text):
+        raise MeasureError(f"SAMPLES must be a positive count, not '{text}'")
+    return int(text)
+
+
+def main(arguments):
+    command, rest = (arguments[0], arguments[1:]) if arguments else ("", [])
+    if command == "config" and len(rest) == 1:
+        config = crossings.mismatch_config(crossings.load(PROJECT), crossings.load(LIMITS), name="sweep",
+                                           where=CORNERS, reason=REASON, drawn=True)
+        crossings.write(rest[0], crossings.toml(config, "benches/sweep.py"))
+    elif command == "record" and len(rest) == 4:
+        folder, name, samples, path = rest
+        write_record(path, split(name)[0], record(folder, name, count(samples)))
+    elif command == "summary" and len(rest) == 3:
+        folder, samples, path = rest
+        text, faults, short = summary(folder, count(samples), ["python3", "benches/sweep.py", "summary", *rest])
+        crossings.write(path, text)
+        for line in short:
+            print(f"sweep: under full yield: {line}", file=sys.stderr)
+        for fault in faults:
+            print(f"sweep: {fault}", file=sys.stderr)
+        return 1 if faults else 0
+    else:
+        raise MeasureError("usage: sweep.py config FILE | record FOLDER BENCH.CORNER SAMPLES FILE"
+                           " | summary FOLDER SAMPLES FILE")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except MeasureError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        sys.exit(1)
