@@ -119,7 +119,7 @@ make test     # the Brokaw layout, signoff run on every configuration in signoff
 | `make picture` | `doc/brokaw_layout.png` from the GDS |
 | `make BENCH CORNER=ss_hot` | one testbench at one corner through `signoff sim` |
 | `make trim` | curvature code search over all 16 codes of both ranges at tt (`doc/trim.rst`) |
-| `make sweep` | code search and 16-sample mismatch runs of both linearity testbenches, kept in `build/sweep` |
+| `make sweep` | code search and 200-sample mismatch records of both linearity testbenches at tt and ff_cold (`doc/sweep.rst`, about an hour) |
 | `make review` | the runs named by the design review (`doc/design_review.rst`) |
 | `make plot` | `make`, then `doc/vo_curve.png` |
 | `make crossings` | every block's shortest testbenches at the crossings of the supply and temperature ranges, and the kit cards one at a time (`doc/crossings.rst`) |
@@ -159,4 +159,5 @@ the project writes no second checker for a check that signoff makes. The item st
 | `doc/design_review.rst` | review findings, fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | blocks at the crossings of the supply and temperature ranges, and mismatch at ff_cold |
+| `doc/sweep.rst` | yield, mean, sigma and worst sample of both linearity testbenches over mismatch at tt and ff_cold, with the code search |
 | `layout/README.rst` | the drawn Brokaw cell: floorplan, strap resistances, checks |
