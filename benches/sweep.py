@@ -201,18 +201,34 @@ def passing(limit, samples):
     return sum(meets(limit, figures.get(limit["figure"])) for _, _, figures, _ in samples)
 
 
+def moments(figure, samples):
+    """Count, mean and sigma of a figure over the samples that gave it, with those (sample, value) pairs."""
+    values = [(sample, figures[figure]) for sample, _, figures, _ in samples if figure in figures]
+    numbers = [value for _, value in values]
+    mean = statistics.fmean(numbers) if numbers else None
+    sigma = statistics.stdev(numbers) if len(numbers) > 1 else None
+    return len(values), mean, sigma, values
+
+
 def spread(limits, figure, samples):
     """Count, mean, sigma and the worst (sample, value) of a figure over the samples that gave it."""
     sides = {"min" in limit for limit in limits if limit["figure"] == figure}
     if len(sides) != 1:
         raise MeasureError(f"{figure}: limits on both sides or none, so no worst sample")
-    values = [(sample, figures[figure]) for sample, _, figures, _ in samples if figure in figures]
+    count, mean, sigma, values = moments(figure, samples)
     if not values:
         return 0, None, None, (None, None)
-    numbers = [value for _, value in values]
-    sigma = statistics.stdev(numbers) if len(numbers) > 1 else None
     first = next(limit for limit in limits if limit["figure"] == figure)
-    return len(values), statistics.fmean(numbers), sigma, crossings.worst(first, values)
+    return count, mean, sigma, crossings.worst(first, values)
+
+
+def missed(limit, samples):
+    return [sample for sample, _, figures, _ in samples if not meets(limit, figures.get(limit["figure"]))]
+
+
+def sample_list(numbers, shown=10):
+    text = ", ".join(str(sample) for sample in numbers[:shown])
+    return text + (f" and {len(numbers) - shown} more" if len(numbers) > shown else "")
 
 
 # ------------------------------------------------------------------------------
@@ -283,8 +299,8 @@ def seed_text(config, records):
 
 
 def results(rows, records, samples):
-    """Yield lines, spread lines, samples without a figure and the limits under full yield."""
-    yields, spreads, empty, short = [], [], [], []
+    """Yield lines, spread lines, samples without a figure, and each limit under full yield with its misses."""
+    yields, spreads, empty, under = [], [], [], []
     for name, found in records.items():
         bench, where = split(name)
         limits = limits_of(rows, bench, where)
@@ -295,13 +311,63 @@ def results(rows, records, samples):
             passed = passing(limit, found)
             yields.append([bench, where, limit["figure"], label, ", ".join(limit["rows"]), percent(passed, samples)])
             if passed < samples:
-                short.append(f"{bench} {where} {limit['figure']} {label}: {percent(passed, samples)}")
-        for figure in dict.fromkeys(limit["figure"] for limit in limits):
+                under.append((bench, where, limit, label, missed(limit, found)))
+        limited = list(dict.fromkeys(limit["figure"] for limit in limits))
+        for figure in limited:
             count, mean, sigma, (sample, worst) = spread(limits, figure, found)
             spreads.append([bench, where, figure, str(count), number(mean, figure), number(sigma, figure),
                             number(worst, figure), str(sample) if sample else "none"])
+        for figure in FIGURES[bench]:
+            if figure not in limited:
+                count, mean, sigma, _ = moments(figure, found)
+                spreads.append([bench, where, figure, str(count), number(mean, figure), number(sigma, figure),
+                                "no limit", ""])
         empty += [[bench, where, str(sample), seed or "none", fault] for sample, seed, _, fault in found if fault]
-    return yields, spreads, empty, short
+    return yields, spreads, empty, under
+
+
+def names(items):
+    items = [f"``{item}``" for item in items]
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else items[0]
+
+
+def shortfall(rows, records, under, miss_table, spread_table):
+    """The paragraph under the yield table: which limits the samples miss, and what that means."""
+    if not under:
+        return "Every recorded sample meets every limit."
+    text = [f"The samples that miss a limit are listed in Table {miss_table}."]
+    corners = list(dict.fromkeys(split(name)[1] for name in records))
+    by_row = {}
+    for _, where, limit, _, numbers in under:
+        for row in limit["rows"]:
+            by_row.setdefault(row, []).append(f"{len(numbers)} sample{'s' * (len(numbers) > 1)} at {where}")
+    spec = {row["name"]: row for row in rows}
+
+    # mismatch rows first, as signoff judges them on samples
+    recorded = {split(name)[0] for name in records}
+    sampled = [name for name, row in spec.items()
+               if row.get("samples") and crossings.bench_of(row["figure"]) in recorded]
+    held = [name for name in sampled if name not in by_row]
+    if held:
+        text.append(f"Every sample meets the mismatch row{'s' * (len(held) > 1)} {names(held)}"
+                    f" at {' and '.join(corners)}.")
+    for name in sampled:
+        if name in by_row:
+            text.append(f"The mismatch row ``{name}`` is missed by {' and by '.join(by_row[name])}.")
+
+    plain = [name for name in by_row
+             if name in spec and not spec[name].get("samples") and not spec[name].get("stretch")]
+    if plain:
+        text.append(f"The row{'s' * (len(plain) > 1)} {names(plain)} {'are' if len(plain) > 1 else 'is'} judged by"
+                    " signoff on the circuit without mismatch.")
+    if any(limit["figure"] == "error_c" for _, _, limit, _, _ in under):
+        text.append("The figure error_c is the untrimmed error against the ideal line 0.5 V + S·T, so it holds"
+                    f" the output offset that mismatch moves (vo_0c_v, VO at 0 C, in Table {spread_table}).")
+    stretch = [name for name in by_row if spec.get(name, {}).get("stretch")]
+    if stretch:
+        text.append(f"The stretch row{'s' * (len(stretch) > 1)} {names(stretch)}"
+                    f" gate{'s' * (len(stretch) == 1)} nothing.")
+    return " ".join(text)
 
 
 def searches(folder, held):
@@ -342,13 +408,17 @@ def summary(folder, samples, command, limits=None, codes=None):
             faults.append(f"{name}: {reason}")
         else:
             records[name] = found
-    yields, spreads, empty, short = results(rows, records, samples)
+    yields, spreads, empty, under = results(rows, records, samples)
     best, searched = searches(folder, held)
     faults += searched
     corner_lines = [[where, corners[where]["process"], corners[where].get("res", "typ"),
                      corners[where].get("hbt", "typ"), f"{corners[where]['vdd']:.1f}"] for where in CORNERS]
+    misses = [[bench, where, limit["figure"], label, str(len(numbers)), sample_list(numbers)]
+              for bench, where, limit, label, numbers in under]
     numbers = iter(range(1, 10))
-    corner_table, yield_table, spread_table = next(numbers), next(numbers), next(numbers)
+    corner_table, yield_table = next(numbers), next(numbers)
+    miss_table = next(numbers) if misses else None
+    spread_table = next(numbers)
     empty_table = next(numbers) if empty else None
     unread_table = next(numbers) if unread else None
     search_table = next(numbers)
@@ -363,7 +433,7 @@ def summary(folder, samples, command, limits=None, codes=None):
         f".. {command[-1]}   mismatch and code-search records of make sweep",
         ".. " + "=" * 76,
         "",
-        f".. Generated by benches/sweep.py summary from the records in {folder}; do not edit.",
+        f".. Generated by benches/sweep.py from the records of make sweep in {folder}; do not edit.",
         "",
         "Mismatch sweep of the linearity testbenches",
         "===========================================",
@@ -408,12 +478,18 @@ def summary(folder, samples, command, limits=None, codes=None):
         table(f"Table {yield_table}. Yield against each limit",
               ["Bench", "Corner", "Figure", "Limit", "Rows", "Yield"], yields),
         "",
+        paragraph(shortfall(rows, records, under, miss_table, spread_table)) if records else None,
+        "" if records else None,
+        table(f"Table {miss_table}. Samples that miss a limit",
+              ["Bench", "Corner", "Figure", "Limit", "Missed", "Samples"], misses) if misses else None,
+        "" if misses else None,
         "3 Spread",
         "--------",
         "",
-        paragraph(f"The mean, the standard deviation and the worst sample of each limited figure are given in Table"
+        paragraph(f"The mean, the standard deviation and the worst sample of each figure are given in Table"
                   f" {spread_table}, over the samples that gave the figure. The worst sample holds the greatest"
-                  " value under a maximum and the least under a minimum."),
+                  " value under a maximum and the least under a minimum. A figure without a limit has no worst"
+                  " sample."),
         "",
         table(f"Table {spread_table}. Spread over the mismatch samples",
               ["Bench", "Corner", "Figure", "Samples", "Mean", "Sigma", "Worst", "Worst sample"], spreads),
@@ -426,6 +502,8 @@ def summary(folder, samples, command, limits=None, codes=None):
         parts += [f"The samples that gave no figure, or not every figure, are listed in Table {empty_table}.", "",
                   table(f"Table {empty_table}. Samples without a figure",
                         ["Bench", "Corner", "Sample", "Seed", "Reason"], empty)]
+    elif records and not unread:
+        parts += [f"All {len(SETS)} sets finished, and every sample gave every figure of its testbench."]
     elif records:
         parts += ["Every sample of the recorded sets gave every figure of its testbench."]
     if unread:
@@ -444,6 +522,8 @@ def summary(folder, samples, command, limits=None, codes=None):
     ]
     if searched:
         parts += ["", paragraph("The code search gave no result for " + "; ".join(searched) + ".")]
+    short = [f"{bench} {where} {limit['figure']} {label}: {percent(samples - len(numbers), samples)}"
+             for bench, where, limit, label, numbers in under]
     return "\n".join(part for part in parts if part is not None) + "\n", faults, short
 
 
