@@ -119,7 +119,7 @@ make test     # the Brokaw layout, signoff run on every configuration in signoff
 | `make picture` | `doc/brokaw_layout.png` from the GDS |
 | `make BENCH CORNER=ss_hot` | one testbench at one corner through `signoff sim` |
 | `make trim` | curvature code search over all 16 codes of both ranges at tt (`doc/trim.rst`) |
-| `make sweep` | code search and 200-sample mismatch records of both linearity testbenches at tt and ff_cold (`doc/sweep.rst`, about an hour) |
+| `make sweep` | code search and 200-sample mismatch records of both linearity testbenches at tt and ff_cold (`doc/sweep.rst`, about 45 minutes on 3 cores) |
 | `make review` | the runs named by the design review (`doc/design_review.rst`) |
 | `make plot` | `make`, then `doc/vo_curve.png` |
 | `make crossings` | every block's shortest testbenches at the crossings of the supply and temperature ranges, and the kit cards one at a time (`doc/crossings.rst`) |
