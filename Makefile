@@ -93,7 +93,7 @@ review: layout
 plot: all
 	$(PYTHON) benches/curve.py --plot doc/vo_curve.png $(LIN)
 
-# model nonlinearity in 0.1 C steps and its code table, from model runs at three corners
+# model nonlinearity in 0.1 C steps, its code table and block table, from model runs at three corners
 MODEL_RUNS    := build/model_plot
 MODEL_CORNERS := tt ff_cold ss_hot
 
@@ -105,7 +105,12 @@ model_plot: layout
 	$(PYTHON) benches/model_bench.py plot doc/model_nonlinearity.png \
 	  $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/spec/model/$(corner))
 	$(PYTHON) benches/model_bench.py codes \
-	  $(foreach corner,tt ss_hot ff_cold,$(MODEL_RUNS)/$(corner)/spec/model/$(corner)) | tee $(MODEL_RUNS)/codes.txt
+	  $(foreach corner,tt ss_hot ff_cold,$(MODEL_RUNS)/$(corner)/spec/model/$(corner)) > $(MODEL_RUNS)/codes.txt
+	cat $(MODEL_RUNS)/codes.txt
+	for corner in ff_cold ss_hot; do \
+	  $(PYTHON) benches/model_bench.py blocks $(MODEL_RUNS)/tt/spec/model/tt $(MODEL_RUNS)/$$corner/spec/model/$$corner || exit 1; \
+	done > $(MODEL_RUNS)/blocks.txt
+	cat $(MODEL_RUNS)/blocks.txt
 
 # ------------------------------------------------------------------------------
 # Mismatch and code-search records, outside CI
@@ -198,7 +203,7 @@ datasheet: layout
 	$(PYTHON) benches/datasheet.py config $(DATASHEET)
 	signoff validate $(DATASHEET)/datasheet.toml
 	$(MAKE) --no-print-directory -j 2 $(addprefix $(DATASHEET)/logs/,$(addsuffix .log,$(DATASHEET_RUNS)))
-	$(PYTHON) layout/area.py --drawn $(BROKAW_DRAWN) spice/paula.sp | tee $(DATASHEET)/area.txt
+	$(PYTHON) layout/area.py --drawn $(BROKAW_DRAWN) spice/paula.sp > $(DATASHEET)/area.txt; status=$$?; cat $(DATASHEET)/area.txt; exit $$status
 	$(PYTHON) benches/datasheet.py table $(DATASHEET) $(DATASHEET)/tables.rst
 	$(PYTHON) benches/datasheet.py plot $(DATASHEET) doc
 

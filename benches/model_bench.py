@@ -5,8 +5,10 @@
 # Usage: python3 benches/model_bench.py             (as signoff's command bench)
 #        python3 benches/model_bench.py codes FOLDER [FOLDER ...]
 #        python3 benches/model_bench.py plot FILE.png FOLDER [FOLDER ...]
+#        python3 benches/model_bench.py blocks REFERENCE FOLDER
 # FOLDER is a finished model run of one corner (build/signoff/paula/spec/model/tt).
 
+import copy
 import os
 import re
 import subprocess
@@ -214,7 +216,7 @@ def figures(folder, corner_temperature):
 
 
 # ------------------------------------------------------------------------------
-# Records from finished runs: curves in fine steps and the code table
+# Records from finished runs: fine-step curves, code and block tables
 # ------------------------------------------------------------------------------
 
 FINE_STEP = 0.1
@@ -234,6 +236,22 @@ def code_table(folders):
             cells = "  ".join(f"{model.nonlinearity(range_, code):9.4f}" for _, model in models)
             mark = "  held" if code == HELD[range_] else ""
             lines.append(f"range {range_}: {code:4d}  {cells}{mark}")
+    return "\n".join(lines)
+
+
+BLOCKS = ("excitation", "amplifier", "bandgap", "summers")
+
+
+def block_table(reference, folder):
+    """Nonlinearity at the held codes of one run, with each block in turn taken from a reference run."""
+    base, other = build(folder), build(reference)
+    lines = [f"{corner_of(folder)} with the block of {corner_of(reference)}   range 1  range 2"]
+    for block in ("none", *BLOCKS, "all"):
+        model = other if block == "all" else copy.copy(base)
+        if block in BLOCKS:
+            setattr(model, block, getattr(other, block))
+        cells = "  ".join(f"{model.nonlinearity(range_):7.4f}" for range_ in HELD)
+        lines.append(f"{block:<32s}  {cells}")
     return "\n".join(lines)
 
 
@@ -264,6 +282,9 @@ def plot(folders, name):
 def main():
     if sys.argv[1:2] == ["codes"] and len(sys.argv) > 2:
         print(code_table(sys.argv[2:]))
+        return
+    if sys.argv[1:2] == ["blocks"] and len(sys.argv) == 4:
+        print(block_table(sys.argv[2], sys.argv[3]))
         return
     if sys.argv[1:2] == ["plot"] and len(sys.argv) > 3:
         plot(sys.argv[3:], sys.argv[2])

@@ -522,6 +522,15 @@ def summary(folder, samples, command, limits=None, codes=None):
     ]
     if searched:
         parts += ["", paragraph("The code search gave no result for " + "; ".join(searched) + ".")]
+    parts += [
+        "",
+        "6 Records in finer steps",
+        "------------------------",
+        "",
+        paragraph("The testbenches sweep the temperature in steps of 1 C. The nonlinearity in steps of 0.1 C,"
+                  " and at every code of both ranges at several corners, comes from the error model"
+                  " (``make model_plot``, ``doc/model.rst``), which holds no mismatch."),
+    ]
     short = [f"{bench} {where} {limit['figure']} {label}: {percent(samples - len(numbers), samples)}"
              for bench, where, limit, label, numbers in under]
     return "\n".join(part for part in parts if part is not None) + "\n", faults, short

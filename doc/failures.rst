@@ -238,3 +238,21 @@ schematic, at the corner named.
    With the rppd generator's default segment spacing of 0.48 um, the EXTBlock that
    ``layout/extblock.py`` grows 0.18 um around each segment left 0.12 um between
    neighbours against 0.31 um (EXTB.b). The bank is drawn with ``res_spacing 0.7``.
+
+7 Records outside sign-off
+--------------------------
+
+7.1 Range 2 over mismatch at ff_cold misses 0.2 C in 8 of 200 samples
+   ``make sweep`` gave 192 of 200 samples within 0.2 C at ff_cold, worst 0.2375 C at
+   sample 36, where the 16 samples of ``make mismatch_ff`` had all passed (worst
+   0.1746 C). Every sample passes at tt. The corner starts at 0.140 C without mismatch,
+   and the error model puts most of that in the instrumentation amplifier, whose gain
+   falls by 0.20 % from 0 to 125 C at ff_cold against 0.10 % at tt (``doc/model.rst``,
+   section 6). No fix has been tried yet, and the item stands in ``signoff/pending``.
+
+7.2 Untrimmed error over mismatch
+   ``make sweep`` gave the untrimmed error within 8 C in 42 to 58 % of the samples, worst
+   39.85 C, because VO at 0 C spreads with a sigma of 71 mV on range 1 and 41 mV on range
+   2. Sign-off holds the untrimmed error at the corners without mismatch, where it is met.
+   The spread has not been split by block yet, and no fix has been tried. The item stands
+   in ``signoff/pending``.

@@ -146,7 +146,36 @@ at every code of both ranges. The model puts the best range-1 code at 8, where t
 transistor search chose 7. The two codes differ by 0.0036 C in the model and by 0.0006 C in
 the transistors, both inside the model's agreement, so the held code stays at 7.
 
-6 Curves in fine steps
+6 Blocks behind a corner's curve
+--------------------------------
+
+Range 2 bows 0.14 C at ff_cold against 0.04 C at tt, on the same code. The model can tell
+which block carries the difference, because each block enters it as its own curves. The
+table below is the output of ``python3 benches/model_bench.py blocks`` on the runs of
+``make model_plot``. Each line gives the nonlinearity of the ff_cold or ss_hot run at the
+held codes, with one block's curves taken from the tt run, and the last line is the tt run.
+
+=============================== ======== ======== ======== ========
+Block taken from tt             ff_cold  ff_cold  ss_hot   ss_hot
+                                range 1  range 2  range 1  range 2
+=============================== ======== ======== ======== ========
+none                            0.0364   0.1436   0.0096   0.0592
+excitation                      0.0373   0.1452   0.0099   0.0617
+amplifier                       0.0180   0.0514   0.0116   0.0555
+bandgap                         0.0295   0.1312   0.0069   0.0568
+summer                          0.0365   0.1436   0.0099   0.0606
+all (the tt run)                0.0126   0.0419   0.0126   0.0419
+=============================== ======== ======== ======== ========
+
+At ff_cold the instrumentation amplifier carries almost all of the extra bow. With its
+tt curves in place, range 2 falls from 0.144 C to 0.051 C, while the bandgap's tt curve
+removes only 0.012 C. In the amplifier's curves of the same runs, the gain G falls by
+0.20 % from 0 to 125 C at ff_cold and by 0.10 % at tt, and VIA0 rises by 0.58 mV and
+0.30 mV. Both changes grow faster than linearly above 75 C, so they bend VO at the hot end.
+At ss_hot no single block stands out. The range-2 mismatch samples that miss 0.2 C at
+ff_cold in ``doc/sweep.rst`` start from this 0.14 C.
+
+7 Curves in fine steps
 ----------------------
 
 The testbenches sweep the whole circuit in steps of 1 C, and a record in steps of 0.1 C over
@@ -158,7 +187,7 @@ is a model figure.
 
 .. image:: model_nonlinearity.png
 
-7 A planted fault
+8 A planted fault
 -----------------
 
 The planted fault ``tests/faults/bandgap_weight_digits.patch`` changes one resistor of the
@@ -181,7 +210,7 @@ range-2 nonlinearity, code 12 (C)   0.04189     0.2942
 are wrong together. The row that fails is ``r1_nonlinearity`` (0.168 C at ff_cold against
 0.08 C, in ``signoff run signoff/paula.toml --only faults``).
 
-8 Limits of the model
+9 Limits of the model
 ---------------------
 
 The model is linear in each block's inputs about one operating point per temperature, so

@@ -257,3 +257,24 @@ def test_code_table_marks_the_held_code(monkeypatch):
 def test_code_table_of_a_missing_run_fails(tmp_path):
     with pytest.raises((MeasureError, OSError)):
         model_bench.code_table([str(tmp_path / "tt")])
+
+
+def test_block_table_in_both_orders(monkeypatch):
+    # the runs differ in the bandgap only, and its curvature cancels the element's bow
+    models = {"tt": ideal(parabola(BOW)), "ff_cold": ideal(constant(1.2))}
+    monkeypatch.setattr(model_bench, "build", lambda folder: models[os.path.basename(folder)])
+    rows = {line.split()[0]: line.split()[1:] for line in
+            model_bench.block_table("runs/tt", "runs/ff_cold").splitlines()[1:]}
+    assert rows["none"] == ["0.2703", "0.5880"]
+    assert rows["bandgap"] == ["0.0000", "0.0000"]
+    assert rows["amplifier"] == rows["summers"] == rows["excitation"] == ["0.2703", "0.5880"]
+    assert rows["all"] == ["0.0000", "0.0000"]
+    rows = {line.split()[0]: line.split()[1:] for line in
+            model_bench.block_table("runs/ff_cold", "runs/tt").splitlines()[1:]}
+    assert rows["none"] == ["0.0000", "0.0000"]
+    assert rows["bandgap"] == ["0.2703", "0.5880"]
+
+
+def test_block_table_of_a_missing_run_fails(tmp_path):
+    with pytest.raises((MeasureError, OSError)):
+        model_bench.block_table(str(tmp_path / "tt"), str(tmp_path / "ff_cold"))

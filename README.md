@@ -141,7 +141,13 @@ The parts below are not built yet or not met, and stand in `signoff/pending`.
 - The stretch goal `r1_nonlinearity_stretch` (0.03 C) is missed at ff_cold, at 0.03284 C
   with the code held at 7. The model puts ff_cold's own best code at 11 (0.0122 C,
   `doc/model.rst`, section 5), but the row holds one code at every corner.
-- Full Monte Carlo records in `make sweep`.
+- Over 200 mismatch samples at ff_cold (`make sweep`, `doc/sweep.rst`), range 2 misses
+  0.2 C in 8 samples (worst 0.2375 C). Sign-off takes its mismatch samples at tt, where all
+  200 pass. The error model puts most of ff_cold's bow in the instrumentation amplifier
+  (`doc/model.rst`, section 6).
+- Over the same samples the untrimmed error stays within 8 C in only 42 to 58 % of them,
+  because VO at 0 C spreads with a sigma of 71 mV on range 1. Sign-off judges the untrimmed
+  error at the corners without mismatch, where it is met.
 - The untrimmed error misses 8 C where the rppd and npn13G2 cards sit at opposite
   corners, which are not sign-off corners (`make crossings`, `doc/crossings.rst`,
   section 4). Every other row holds at the crossings.
