@@ -218,8 +218,13 @@ held code is 7. The model puts 12.6 mC at code 7 and 9.0 mC at code 8, and the
 transistors 10.7 mC and 11.3 mC (section 10), so the two codes lie within 4 mC of each
 other in both.
 
-Every binding row is met. The range-1 stretch row (0.03 C) is missed at ff_cold by
-2.8 mC, and stretch rows gate nothing. Run E was repeated with the model bench in place
+Every binding row is met as sign-off judges it. The range-1 stretch row (0.03 C) is missed
+at ff_cold by 2.8 mC, and stretch rows gate nothing. The longer mismatch record of
+``make sweep`` (200 samples at tt and ff_cold, ``doc/sweep.rst``) meets both nonlinearity
+limits at tt in every sample, but range 2 misses 0.2 C in 8 samples at ff_cold (worst
+0.2375 C), and VO at 0 C spreads with a sigma of 71 mV on range 1 and 41 mV on range 2,
+so the untrimmed error exceeds 8 C in 42 to 58 % of the samples. Both stand as open items
+in ``signoff/pending``. Run E was repeated with the model bench in place
 (``signoff run signoff/paula.toml -j 2``, 15 min on two cores). It gave the extracted
 column and the ``model_agreement`` figures above to the digits shown, caught both planted
 circuit faults and ended SIGNOFF PASS. Run B was repeated as well. It gave the same
