@@ -223,7 +223,7 @@ at ff_cold by 2.8 mC, and stretch rows gate nothing. The longer mismatch record 
 ``make sweep`` (200 samples at tt and ff_cold, ``doc/sweep.rst``) meets both nonlinearity
 limits at tt in every sample, but range 2 misses 0.2 C in 8 samples at ff_cold (worst
 0.2375 C), and VO at 0 C spreads with a sigma of 71 mV on range 1 and 41 mV on range 2,
-so the untrimmed error exceeds 8 C in 42 to 58 % of the samples. Both stand as open items
+so the untrimmed error exceeds 8 C in 43 to 58 % of the samples. Both stand as open items
 in ``signoff/pending``. Run E was repeated with the model bench in place
 (``signoff run signoff/paula.toml -j 2``, 15 min on two cores). It gave the extracted
 column and the ``model_agreement`` figures above to the digits shown, caught both planted
