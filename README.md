@@ -55,8 +55,9 @@ rows take 16 fixed-seed samples at tt. The held curvature codes are 7 (range 1) 
   `signoff sim signoff/brokaw.toml stab_bg` before the cell was drawn.
 - *Model* is the error-and-noise model's own figure at the held codes, printed by the
   `model` testbench in the same run (`doc/model.rst`). It is the same with and without the
-  cell's wiring capacitance (`signoff sim` of both configurations at all four corners). The
-  model has no mismatch and predicts none of the transient or loop rows, which read n/a.
+  cell's wiring capacitance (`signoff sim` of both configurations at all four corners),
+  and the run without it gives the schematic column of `model_agreement`. The model has no
+  mismatch and predicts none of the transient or loop rows, which read n/a.
 
 `signoff run signoff/paula.toml` and `signoff run signoff/brokaw.toml` both end SIGNOFF
 PASS. The one goal missed in the first is the stretch goal `r1_nonlinearity_stretch`, missed at
