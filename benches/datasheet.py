@@ -10,7 +10,7 @@ import os
 import sys
 
 import measure
-from crossings import EXIT_LINE, corners, load, rst, write
+from crossings import EXIT_LINE, base, corners, load, rst, write
 from crossings import toml as crossings_toml
 from curve import residual
 from measure import MeasureError, sim_line
@@ -64,10 +64,8 @@ AGREEMENT_V = 1e-3
 
 def config(project, limits, crossings=None):
     """Cells, drawn cell, options, locked and crossing corners, with the datasheet benches; no rows."""
-    known = {bench["name"]: bench for bench in project.get("bench", [])}
-    missing = [name for name in PROJECT_BENCHES if name not in known]
-    if missing:
-        raise MeasureError(f"{PROJECT} has no bench {', '.join(missing)}")
+    config = base(project, limits, PROJECT_BENCHES, drawn=True)
+    known = {bench["name"] for bench in project.get("bench", [])}
     clash = [bench["name"] for bench in OWN_BENCHES if bench["name"] in known]
     if clash:
         raise MeasureError(f"{PROJECT} already runs {', '.join(clash)}")
@@ -80,12 +78,10 @@ def config(project, limits, crossings=None):
     absent = sorted({name for names in RUNS.values() for name in names} - known_corners)
     if absent:
         raise MeasureError(f"{LIMITS} and the crossings have no corner {', '.join(absent)}")
-    return {"kind": limits["kind"], "kit": limits["kit"], "name": "datasheet",
-            "models": dict(limits["models"]), "library": dict(project["library"]),
-            "spice": dict(project.get("spice", {})),
-            "cell": [dict(cell) for cell in project.get("cell", [])],
-            "corner": [dict(corner) for corner in limits["corner"]] + [dict(corner) for corner in crossings],
-            "bench": [dict(known[name]) for name in PROJECT_BENCHES] + [dict(bench) for bench in OWN_BENCHES]}
+    config["name"] = "datasheet"
+    config["corner"] = [dict(corner) for corner in limits["corner"]] + [dict(corner) for corner in crossings]
+    config["bench"] += [dict(bench) for bench in OWN_BENCHES]
+    return config
 
 
 def toml(config):
