@@ -209,8 +209,9 @@ def write(path, text):
 # Reading signoff sim output
 # ------------------------------------------------------------------------------
 
-def parse_log(text):
+def parse_log(text, benches=None):
     """Figures by (bench, corner, ramp), row verdicts, run errors and the exit code of one log."""
+    benches = FIGURES if benches is None else benches
     figures, rows, errors, code = {}, {}, {}, None
     for line in text.splitlines():
         line = line.strip()
@@ -223,10 +224,12 @@ def parse_log(text):
             rows[row["row"]] = VERDICTS.get(row["status"], row["status"])
             continue
         run = sim_line(line)
-        if not run or run[0] not in FIGURES:
+        if not run or run[0] not in benches:
             continue
         bench, where, at, found = run
         key = (bench, where, " ".join(at.values()))
+        if key in figures or key in errors:
+            raise MeasureError(f"{' '.join(key).strip()}: two result lines")
         if found is None:
             errors[key] = line.partition(": ")[2]
             continue

@@ -10,10 +10,10 @@ import os
 import sys
 
 import measure
-from crossings import EXIT_LINE, base, corners, load, rst, write
-from crossings import toml as crossings_toml
+from crossings import base, corners, load, rst, write
+from crossings import parse_log as crossings_log, toml as crossings_toml
 from curve import residual
-from measure import MeasureError, sim_line
+from measure import MeasureError
 from post import PEDESTAL, SLOPE
 
 PROJECT = "signoff/paula.toml"
@@ -98,31 +98,21 @@ def runs():
 
 def parse_log(text, bench, corner):
     """Figures of one signoff sim log of BENCH at CORNER; an error line, a missing figure or exit are faults."""
-    figures, code = None, None
-    for line in text.splitlines():
-        line = line.strip()
-        exit_match = EXIT_LINE.match(line)
-        if exit_match:
-            code = int(exit_match["code"])
-            continue
-        run = sim_line(line)
-        if not run or (run[0], run[1]) != (bench, corner):
-            continue
-        if run[3] is None:
-            raise MeasureError(f"{bench} {corner}: {line.partition(': ')[2]}")
-        if figures is not None:
-            raise MeasureError(f"{bench} {corner}: two result lines")
-        figures = run[3]
-    if code is None:
-        raise MeasureError(f"{bench} {corner}: the log has no exit line, so the run did not finish")
+    try:
+        figures, _, errors, code = crossings_log(text, {bench})
+    except MeasureError as error:
+        raise MeasureError(f"{bench} {corner}: {error}") from None
+    if (bench, corner, "") in errors:
+        raise MeasureError(f"{bench} {corner}: {errors[(bench, corner, '')]}")
     if code != 0:
         raise MeasureError(f"{bench} {corner}: signoff sim exited {code}")
-    if figures is None:
+    if (bench, corner, "") not in figures:
         raise MeasureError(f"{bench} {corner}: no result line")
-    missing = [name for name in FIGURES[bench] if name not in figures]
+    found = figures[(bench, corner, "")]
+    missing = [name for name in FIGURES[bench] if name not in found]
     if missing:
         raise MeasureError(f"{bench} {corner}: no {', '.join(missing)}")
-    return figures
+    return found
 
 
 def read_log(folder, bench, corner):

@@ -139,6 +139,12 @@ def test_garbled_figure_fails():
         crossings.parse_log(STARTUP_LOG.replace("vo_us=5.837", "vo_us=5.8x7"))
 
 
+def test_run_printed_twice_fails():
+    text = "stab_bg ss_3v6_hot: pm_deg=60\nstab_bg ss_3v6_hot: pm_deg=61\nsignoff exit 0\n"
+    with pytest.raises(MeasureError):
+        crossings.parse_log(text)
+
+
 def test_run_that_printed_nothing_is_an_error():
     text = "stab_bg ss_3v6_hot: no line 'name = number' was printed\nsignoff exit 1\n"
     figures, _, errors, _ = crossings.parse_log(text)
