@@ -203,7 +203,8 @@ def figures(folder, corner_temperature):
     measured = frontend.endpoint_residual(temperature, output)
     predicted = frontend.endpoint_residual(temperature, model.vo(temperature, 1))
     result = {"agree_c": float(numpy.max(numpy.abs(predicted - measured))),
-              "lin_nonlin_r1_c": float(numpy.max(numpy.abs(measured)))}
+              "lin_nonlin_r1_c": float(numpy.max(numpy.abs(measured))),
+              "ia_gain_change_pct": 100 * model.amplifier.gain_change()}
 
     for range_ in HELD:
         result[f"nonlin_r{range_}_c"] = model.nonlinearity(range_)

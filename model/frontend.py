@@ -149,6 +149,13 @@ class Amplifier:
         return (self.output(temperature) + self.reference(temperature) * (vrefx - self.vrefx(temperature))
                 - self.gain(temperature) * (drop - self.drop0))
 
+    def gain_change(self, low=0.0, high=125.0, step=1.0):
+        """(G_max - G_min) / G_mean over low to high, a fraction."""
+        if self.gain.low > low + 1e-9 or self.gain.high < high - 1e-9:
+            raise ValueError(f"the gain curve spans {self.gain.low:g} to {self.gain.high:g} C, not {low:g} to {high:g} C")
+        gain = self.gain(numpy.arange(low, high + step / 2, step))
+        return float((gain.max() - gain.min()) / gain.mean())
+
 
 @dataclass
 class Bandgap:

@@ -76,6 +76,13 @@ def test_loop_gain_script_reads_probe_files():
     assert figures["pm_deg"] == pytest.approx(90.1, abs=0.5)
 
 
+def test_loop_gain_script_gives_low_frequency_gain():
+    # T = 1000 x 1k / 3k at low frequency, 50.46 dB
+    figures = loop_gain.phase_margins(["pm_deg:single_pole:dc_db"], CASES)
+    assert figures["dc_db"] == pytest.approx(50.46, abs=0.02)
+    assert figures["pm_deg"] == pytest.approx(90.1, abs=0.5)
+
+
 def test_loop_gain_script_refuses_garbled_files():
     with pytest.raises(measure.MeasureError):
         loop_gain.phase_margins(["pm_deg:garbled"], CASES)
@@ -83,6 +90,10 @@ def test_loop_gain_script_refuses_garbled_files():
         loop_gain.phase_margins(["pm_deg:absent"], CASES)
     with pytest.raises(measure.MeasureError):
         loop_gain.phase_margins(["pm_deg"], CASES)
+    with pytest.raises(measure.MeasureError):
+        loop_gain.phase_margins(["pm_deg:single_pole:"], CASES)
+    with pytest.raises(measure.MeasureError):
+        loop_gain.phase_margins(["pm_deg:single_pole:dc_db:extra"], CASES)
 
 
 # ------------------------------------------------------------------------------

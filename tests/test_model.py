@@ -188,6 +188,26 @@ def test_amplifier_gain_and_reference_weight(tmp_path):
     assert amplifier.current(60.0) == pytest.approx(0.3e-3, rel=1e-6)
 
 
+def gain_curve(temperature, gain):
+    return Amplifier(output=constant(VIA0), gain=Curve(temperature, gain), reference=constant(1.0),
+                     vrefx=constant(1.25), drop0=0.1, current=constant(0.0), noise=Spectrum.white(0.0))
+
+
+def test_gain_change_over_temperature():
+    # 5.000 falling to 4.990: 0.2 % of the mean 4.995
+    falling = gain_curve([0.0, 125.0], [5.0, 4.99])
+    assert falling.gain_change() == pytest.approx(0.01 / 4.995, rel=1e-6)
+    # the same change rising, and a peak inside the range that the ends miss
+    assert gain_curve([0.0, 125.0], [4.99, 5.0]).gain_change() == pytest.approx(0.01 / 4.995, rel=1e-6)
+    peaked = gain_curve([0.0, 50.0, 125.0], [5.0, 5.004, 5.0])
+    assert peaked.gain_change() == pytest.approx(0.004 / numpy.mean(peaked.gain(numpy.arange(0, 126.0))), rel=1e-6)
+
+
+def test_gain_change_needs_the_whole_range():
+    with pytest.raises(ValueError):
+        gain_curve([0.0, 85.0], [5.0, 4.99]).gain_change()
+
+
 def test_summer_weights_of_each_input(tmp_path):
     temperature = numpy.repeat([0.0, 60.0, 125.0], 4)
     vrefx = numpy.tile([1.2497, 1.2497, 1.2497, 1.2597], 3)
