@@ -61,7 +61,8 @@ xmp_ca     mira  pcas  pa    pa    sg13_hv_pmos w=10u  l=1u  ng=2    $ Vov about
 xmp_cb     OUT   pcas  pb    pb    sg13_hv_pmos w=10u  l=1u  ng=2    $ matches xmp_ca
 
 * dominant pole
-xc_comp    VDD   OUT   cap_cmim w=100u l=100u                        $ 15 pF, referred to VDD for supply rejection
+xc_comp1   VDD   OUT   cap_cmim w=70.695u l=70.695u                  $ two 7.51 pF plates, 4998 um2 each under MIM.g, referred to VDD for supply rejection
+xc_comp2   VDD   OUT   cap_cmim w=70.695u l=70.695u                  $ as xc_comp1
 
 * wire estimates
 cw_out     OUT   VSS   20f                                           $ wire estimate

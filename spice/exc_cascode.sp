@@ -20,7 +20,11 @@ xmp_sense  BOUT  x     VDD   VDD   sg13_hv_pmos w=20u  l=2u  ng=2    $ VSG near 
 * Miller capacitor around the source and cascode
 * It lowers the loop crossover below the region where the amplifier inputs on
 * RTDP and RTDN show a negative resistance, with less area than a gate capacitor.
-xc_miller  G     RTDP  cap_cmim w=113u l=113u                        $ 19 pF
+* The top plates face RTDP to keep the model's series-resistor nodes off the
+* high-impedance gate node. Two or more of them there can stop the operating point.
+xc_miller1 RTDP  G     cap_cmim w=65.22u l=65.22u                    $ three 6.39 pF plates, 4254 um2 each under MIM.g, 19.17 pF in all
+xc_miller2 RTDP  G     cap_cmim w=65.22u l=65.22u                    $ as xc_miller1
+xc_miller3 RTDP  G     cap_cmim w=65.22u l=65.22u                    $ as xc_miller1
 
 * booster pole, referred to VDD like the cascode gate
 xc_boost   VDD   BOUT  cap_cmim w=45u l=45u                          $ 3 pF

@@ -26,7 +26,8 @@ xmn2   OUT  nb   VSS  VSS  sg13_hv_nmos w=30u l=1u ng=3    $ 390 uA near the loa
 
 * compensation
 xrz    OUT  nz   VSS  rppd w=2u l=8u b=0                    $ about 1 kohm, zero beyond p2
-xcc    nz   nb   cap_cmim w=85u l=85u                         $ about 10 pF Miller
+xcc1   nz   nb   cap_cmim w=60.09u l=60.09u                   $ two 5.43 pF plates, 3611 um2 each under MIM.g, top plates on nz
+xcc2   nz   nb   cap_cmim w=60.09u l=60.09u                   $ as xcc1
 
 * wire estimates
 cw_tail  tail 0 50f   $ wire estimate
