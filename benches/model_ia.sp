@@ -16,7 +16,7 @@ bdrop  rtdp_source rtdn v = 0.12 + 0.03 * (abs(v(step) - 1) < 0.5)
 vin    rtdp_source rtdp dc 0 ac 0
 
 * amplifier and the summer input as its load
-xia    vdd 0 vrefx rtdp rtdn via ib_ia1 ib_ia2 ia
+xia    vdd 0 vrefx rtdp rtdn via ib_ia1 ib_ia2 v1 v1 via ia
 rsum   via vs 19k
 vs     vs 0 0.925
 

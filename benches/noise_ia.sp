@@ -23,7 +23,7 @@ vs     vs 0 0.89
 
 * the whole amplifier, with the input source in series with RTDP
 vin    rtdp_source rtdp dc 0 ac 1
-xia    vdd 0 vrefx rtdp rtdn via ib1 ib2 ia
+xia    vdd 0 vrefx rtdp rtdn via ib1 ib2 v1 v1 via ia
 rsum   via vs 20k
 
 .control

@@ -25,7 +25,7 @@ vloopbooster boost_load boost_drive dc 0 ac 0
 iloopbooster 0 boost_drive dc 0 ac 0
 
 * amplifier inputs load both element pins
-xia    vdd 0 vrefx rtdp rtdn via ib3 ib4 ia
+xia    vdd 0 vrefx rtdp rtdn via ib3 ib4 v1 v1 via ia
 rsum   via vs 20k
 vs     vs 0 0.89
 

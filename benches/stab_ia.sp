@@ -2,8 +2,7 @@
 .param vdd=3.3
 
 .include ../spice/excitation.sp
-.include ../spice/ia_amp.sp
-.include ../spice/ia_network.sp
+.include ../spice/ia.sp
 
 vdd    vdd 0 {vdd}
 
@@ -19,10 +18,8 @@ ib4    ib4 0 dc 10u
 * excitation into the element
 xexc   vdd 0 vrefx rtdn rtdp ib1 ib2 excitation
 
-* amplifier built from its leaf cells, probes at both outputs
-xa1    vdd 0 rtdp n1 a1_drive ib3 ia_amp
-xa2    vdd 0 rtdn n2 a2_drive ib4 ia_amp
-xnet   0 vrefx v1 n1 n2 via ia_network
+* amplifier cell, probes between its output pins and the network pins
+xia    vdd 0 vrefx rtdp rtdn via ib3 ib4 a1_drive v1 a2_drive ia
 vloopa1 v1  a1_drive dc 0 ac 0
 iloopa1 0   a1_drive dc 0 ac 0
 vloopa2 via a2_drive dc 0 ac 0
@@ -35,6 +32,7 @@ vs     vs 0 0.89
 .options method=gear reltol=1e-4
 
 .control
+set num_threads=1
 op
 alter vloopa1 ac = 1
 alter iloopa1 ac = 0

@@ -11,10 +11,12 @@
 .include ia_amp.sp
 .include ia_network.sp
 
-.subckt ia VDD VSS VREFX RTDP RTDN VIA IB1 IB2
+* OUT1 and OUT2 are the amplifier outputs, joined one level up to V1 and VIA
+* of the network. Apart, they break both loops of the drawn cell.
+.subckt ia VDD VSS VREFX RTDP RTDN VIA IB1 IB2 OUT1 V1 OUT2
 
-xa1   VDD VSS RTDP n1 v1  IB1 ia_amp
-xa2   VDD VSS RTDN n2 VIA IB2 ia_amp
-xnet  VSS VREFX v1 n1 n2 VIA ia_network
+xa1   VDD VSS RTDP n1 OUT1 IB1 ia_amp
+xa2   VDD VSS RTDN n2 OUT2 IB2 ia_amp
+xnet  VSS VREFX V1 n1 n2 VIA ia_network
 
 .ends ia
