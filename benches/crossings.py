@@ -57,7 +57,7 @@ BROKAW_VCE = {"name": "vce_brokaw_alone", "figure": "bg_temp.vce_max_v", "like":
 
 FIGURES = {
     "stab_exc": ["pm_loop_deg", "pm_booster_deg"],
-    "stab_ia":  ["pm_a1_deg", "pm_a2_deg"],
+    "stab_ia":  ["pm_a1_deg", "a1_gain_db", "pm_a2_deg", "a2_gain_db"],
     "stab_bg":  ["vbg_op_v", "pm_deg"],
     "stab_sum": ["pm_r1_deg", "pm_r2_deg"],
     "bg_temp":  ["vbg_27_v", "ve_27_v", "c1_27_v", "c2_27_v", "vbg_bow_mv", "vce_max_v"],
