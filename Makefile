@@ -11,7 +11,7 @@ BENCHES  := lin_r1 lin_r2 noise settle supply current startup \
             stab_exc stab_ia stab_bg stab_sum bg_temp bg_nostart noise_ia noise_bg noise_share bg_dv model
 LIN      := build/signoff/paula.sim.lin_r1 build/signoff/paula.sim.lin_r2
 
-.PHONY: all test signoff pytest layout picture trim sweep review plot model_plot crossings mismatch_ff datasheet $(BENCHES)
+.PHONY: all test signoff pytest layout picture trim sweep spread review plot model_plot crossings mismatch_ff datasheet $(BENCHES)
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS      := build/layout/brokaw.gds
@@ -116,12 +116,13 @@ model_plot: layout
 # Mismatch and code-search records, outside CI
 # ------------------------------------------------------------------------------
 
-SWEEP      := build/sweep
+SWEEP      ?= build/sweep
 SAMPLES    ?= 200
-SWEEP_SETS := lin_r1.tt lin_r2.tt lin_r1.ff_cold lin_r2.ff_cold
+JOBS       ?= 3
+SWEEP_SETS  = $(shell $(PYTHON) benches/sweep.py sets)
 TRIM_CODES := $(shell seq -s , 0 15)
 
-# The sets run one after another, three samples at a time. A failed sample is
+# The sets run one after another, JOBS samples at a time. A failed sample is
 # recorded with its reason and counts against yield. A set that did not finish
 # is named in doc/sweep.rst with its reason, and then the target fails.
 sweep: layout
@@ -135,7 +136,7 @@ sweep: layout
 # code search of one range, as benches/trim.py runs it
 $(SWEEP)/trim/%.log:
 	@mkdir -p $(@D)
-	signoff sim $(CONFIG) $* --corner tt --samples 0 --at code=$(TRIM_CODES) -j 3 --out $(SWEEP)/runs/trim.$* \
+	signoff sim $(CONFIG) $* --corner tt --samples 0 --at code=$(TRIM_CODES) -j $(JOBS) --out $(SWEEP)/runs/trim.$* \
 	  > $@.part 2>&1; echo "signoff exit $$?" >> $@.part
 	@mv $@.part $@
 
@@ -143,13 +144,30 @@ $(SWEEP)/trim/%.log:
 $(SWEEP)/logs/%.log:
 	@mkdir -p $(@D)
 	signoff sim $(SWEEP)/sweep.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	  --samples $(SAMPLES) -j 3 --out $(SWEEP)/runs/$* > $@.part 2>&1; echo "signoff exit $$?" >> $@.part
+	  --samples $(SAMPLES) -j $(JOBS) --out $(SWEEP)/runs/$* > $@.part 2>&1; echo "signoff exit $$?" >> $@.part
 	@mv $@.part $@
 
 .PRECIOUS: $(SWEEP)/logs/%.log
 
 $(SWEEP)/records/%.csv: $(SWEEP)/logs/%.log
 	$(PYTHON) benches/sweep.py record $(SWEEP) $* $(SAMPLES) $@
+
+# ------------------------------------------------------------------------------
+# Spread of VO at 0 C by block, outside CI
+# ------------------------------------------------------------------------------
+
+SPREAD         ?= build/spread
+SPREAD_SAMPLES := $(if $(filter file,$(origin SAMPLES)),16,$(SAMPLES))
+SPREAD_BENCHES := lin_r1 lin_r2 bg_temp model
+
+# One run of the four benches with the same seeds, then the split by block in
+# doc/spread.rst. The table step fails on a run that gave no figure.
+spread: layout
+	rm -rf $(SPREAD)
+	mkdir -p $(SPREAD)
+	signoff sim $(CONFIG) $(SPREAD_BENCHES) --corner tt --samples $(SPREAD_SAMPLES) -j 2 --out $(SPREAD)/runs \
+	  > $(SPREAD)/sim.log 2>&1; echo "signoff exit $$?" >> $(SPREAD)/sim.log
+	$(PYTHON) benches/spread.py table $(SPREAD) $(SPREAD_SAMPLES) doc/spread.rst
 
 # ------------------------------------------------------------------------------
 # Crossings of the supply and temperature ranges, outside CI

@@ -3,6 +3,7 @@
 # ==============================================================================
 #
 # Usage: python3 benches/sweep.py config FILE.toml
+#        python3 benches/sweep.py sets
 #        python3 benches/sweep.py record FOLDER BENCH.CORNER SAMPLES FILE.csv
 #        python3 benches/sweep.py summary FOLDER SAMPLES FILE.rst
 # FOLDER holds logs/BENCH.CORNER.log and runs/BENCH.CORNER from signoff sim, the
@@ -22,8 +23,11 @@ from crossings import FIGURES, LIMITS, PROJECT, limit_text, number, rst
 from measure import MeasureError
 
 BENCHES = crossings.MISMATCH_BENCHES
-CORNERS = ["tt", "ff_cold"]
-SETS = [f"{bench}.{where}" for where in CORNERS for bench in BENCHES]
+LOCKED = ["tt", "ff_cold"]
+CROSSED = ["ss_rcbcs"]
+CORNERS = LOCKED + CROSSED
+SAMPLED = {"tt": BENCHES, "ff_cold": BENCHES, "ss_rcbcs": ["lin_r2"]}
+SETS = [f"{bench}.{where}" for where in CORNERS for bench in SAMPLED[where]]
 CODES = "benches/codes.sp"
 REASON = "mismatch records of make sweep, outside sign-off"
 SEED = re.compile(r"(?im)^\.option\b.*\bseed=(\d+)")
@@ -36,9 +40,42 @@ def columns(bench):
 
 def split(name):
     bench, _, where = name.partition(".")
-    if bench not in BENCHES or where not in CORNERS:
-        raise MeasureError(f"{name} is not BENCH.CORNER of {', '.join(BENCHES)} at {', '.join(CORNERS)}")
+    if name not in SETS:
+        raise MeasureError(f"{name} is not a set of the sweep ({', '.join(SETS)})")
     return bench, where
+
+
+# ------------------------------------------------------------------------------
+# Configuration
+# ------------------------------------------------------------------------------
+
+def crossed_corner(name):
+    """A crossing of benches/crossings.py as a corner of its own."""
+    found = [entry for entry in crossings.CROSSINGS if entry[0] == name]
+    if len(found) != 1:
+        raise MeasureError(f"benches/crossings.py has no single crossing {name}")
+
+    # the linearity benches sweep the temperature themselves, so it only names the run
+    return crossings.corner(*found[0], dict(crossings.TEMPERATURES)["cold"])
+
+
+def sweep_config(project, limits):
+    """Locked corners and crossings, with each mismatch row moved to the corners where its bench is sampled."""
+    config = crossings.mismatch_config(project, limits, name="sweep", where=LOCKED, reason=REASON, drawn=True)
+    config["corner"] += [crossed_corner(name) for name in CROSSED]
+    for row in config["spec"]:
+        row["corners"] = [where for where in CORNERS if crossings.bench_of(row["figure"]) in SAMPLED[where]]
+    return config
+
+
+def sampled_rows(rows):
+    """Rows that signoff judges on samples, each with the corners where it takes them."""
+    return [(row, row.get("corners", ["tt"])) for row in rows if row.get("samples")]
+
+
+def and_list(items):
+    items = list(items)
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else "".join(items)
 
 
 # ------------------------------------------------------------------------------
@@ -285,17 +322,30 @@ def view(config):
             + ". signoff calls this view the schematic (\"met on the schematic\").")
 
 
-def seed_text(config, records):
+def seed_text(rows, records):
     """What the seeds of the records are, as read from the run decks."""
     seeds = [(sample, seed) for samples in records.values() for sample, seed, _, _ in samples if seed]
     if not seeds or any(seed != str(sample) for sample, seed in seeds):
         return "The samples do not all carry signoff's default seeds, so they are not the sign-off's draw."
     text = "Sample k is run with seed k (``.option seed=k``), the seed of signoff's own sample k"
-    rows = [row for row in config.get("spec", []) if row.get("samples")]
-    if not rows:
+    recorded = list(dict.fromkeys(split(name)[1] for name in records))
+    shared = [where for where in recorded if any(where in corners for _, corners in sampled_rows(rows))]
+    if not shared:
         return text + "."
-    names = " and ".join(f"``{row['name']}``" for row in rows)
-    return text + f", so the first {min(row['samples'] for row in rows)} samples at tt are those of the rows {names}."
+    names = " and ".join(f"``{row['name']}``" for row, _ in sampled_rows(rows))
+    least = min(row["samples"] for row, _ in sampled_rows(rows))
+    return text + f", so the first {least} samples at {and_list(shared)} are those of the rows {names}."
+
+
+def judged_text(rows):
+    """Which rows signoff judges on samples, and where."""
+    sampled = sampled_rows(rows)
+    if not sampled:
+        return "signoff judges no row on samples."
+    counts = sorted({row["samples"] for row, _ in sampled})
+    corners = list(dict.fromkeys(where for _, found in sampled for where in found))
+    return (f"signoff judges only the mismatch rows on samples, with {and_list(map(str, counts))} samples at"
+            f" {and_list(corners)}.")
 
 
 def results(rows, records, samples):
@@ -337,6 +387,8 @@ def shortfall(rows, records, under, miss_table, spread_table):
         return "Every recorded sample meets every limit."
     text = [f"The samples that miss a limit are listed in Table {miss_table}."]
     corners = list(dict.fromkeys(split(name)[1] for name in records))
+    judged = {row["name"]: [where for where in corners if f"{crossings.bench_of(row['figure'])}.{where}" in records
+                            and where in row.get("corners", corners)] for row in rows}
     by_row = {}
     for _, where, limit, _, numbers in under:
         for row in limit["rows"]:
@@ -347,10 +399,11 @@ def shortfall(rows, records, under, miss_table, spread_table):
     recorded = {split(name)[0] for name in records}
     sampled = [name for name, row in spec.items()
                if row.get("samples") and crossings.bench_of(row["figure"]) in recorded]
-    held = [name for name in sampled if name not in by_row]
-    if held:
-        text.append(f"Every sample meets the mismatch row{'s' * (len(held) > 1)} {names(held)}"
-                    f" at {' and '.join(corners)}.")
+    held = [name for name in sampled if name not in by_row and judged[name]]
+    for where in dict.fromkeys(tuple(judged[name]) for name in held):
+        group = [name for name in held if tuple(judged[name]) == where]
+        text.append(f"Every sample meets the mismatch row{'s' * (len(group) > 1)} {names(group)}"
+                    f" at {and_list(where)}.")
     for name in sampled:
         if name in by_row:
             text.append(f"The mismatch row ``{name}`` is missed by {' and by '.join(by_row[name])}.")
@@ -360,6 +413,10 @@ def shortfall(rows, records, under, miss_table, spread_table):
     if plain:
         text.append(f"The row{'s' * (len(plain) > 1)} {names(plain)} {'are' if len(plain) > 1 else 'is'} judged by"
                     " signoff on the circuit without mismatch.")
+    crossed = list(dict.fromkeys(where for _, where, _, _, _ in under if where in CROSSED))
+    if crossed:
+        text.append(f"{and_list(crossed)} {'are' if len(crossed) > 1 else 'is'} not a corner of the specification,"
+                    " so signoff judges no row there.")
     if any(limit["figure"] == "error_c" for _, _, limit, _, _ in under):
         text.append("The figure error_c is the untrimmed error against the ideal line 0.5 V + S·T, so it holds"
                     f" the output offset that mismatch moves (vo_0c_v, VO at 0 C, in Table {spread_table}).")
@@ -412,7 +469,11 @@ def summary(folder, samples, command, limits=None, codes=None):
     best, searched = searches(folder, held)
     faults += searched
     corner_lines = [[where, corners[where]["process"], corners[where].get("res", "typ"),
-                     corners[where].get("hbt", "typ"), f"{corners[where]['vdd']:.1f}"] for where in CORNERS]
+                     corners[where].get("hbt", "typ"), f"{corners[where]['vdd']:.1f}", ", ".join(SAMPLED[where])]
+                    for where in CORNERS]
+    crossed = [f"{where} is the crossing of the same name in ``benches/crossings.py``, not a corner of the"
+               f" specification, and only {and_list(SAMPLED[where])} {'are' if len(SAMPLED[where]) > 1 else 'is'}"
+               " sampled there." for where in CROSSED]
     misses = [[bench, where, limit["figure"], label, str(len(numbers)), sample_list(numbers)]
               for bench, where, limit, label, numbers in under]
     numbers = iter(range(1, 10))
@@ -441,24 +502,25 @@ def summary(folder, samples, command, limits=None, codes=None):
         "1 Method",
         "--------",
         "",
-        paragraph(f"``make sweep`` runs ``lin_r1`` and ``lin_r2`` for {samples} mismatch samples at each corner of"
-                  f" Table {corner_table}, and the curvature code search of both ranges at tt. Each testbench sweeps"
-                  " the die temperature itself, so only the process cards and VDD of a corner act. The curvature"
+        paragraph(f"``make sweep`` runs {samples} mismatch samples of each testbench at each corner of Table"
+                  f" {corner_table}, and the curvature code search of both ranges at tt. Each testbench sweeps the"
+                  " die temperature itself, so only the process cards and VDD of a corner act. The curvature"
                   f" codes are held at {held['lin_r1']} (range 1) and {held['lin_r2']} (range 2), from"
-                  f" ``{CODES}``."
+                  f" ``{CODES}``. " + " ".join(crossed)
                   + (f" The corners {' and '.join(others)} are not sampled here." if others else "")),
         "",
         table(f"Table {corner_table}. Corners of the mismatch samples",
-              ["Corner", "MOS", "res, cap", "hbt", "VDD (V)"], corner_lines),
+              ["Corner", "MOS", "res, cap", "hbt", "VDD (V)", "Benches"], corner_lines),
         "",
-        paragraph(f"{seed_text(config, records)} {view(config)}"),
+        paragraph(f"{seed_text(rows, records)} {view(config)}"),
         "",
         paragraph(f"Each sample set is run by ``signoff sim {folder}/sweep.toml BENCH --corner CORNER --samples"
-                  f" {samples} -j 3``. The configuration is written by ``python3 benches/sweep.py config`` from"
-                  f" ``{PROJECT}`` and ``{LIMITS}``, with the mismatch rows moved to both corners. ``python3"
+                  f" {samples}``. The configuration is written by ``python3 benches/sweep.py config`` from"
+                  f" ``{PROJECT}`` and ``{LIMITS}``, with the crossings taken from ``benches/crossings.py`` and the"
+                  " mismatch rows moved to the corners where their testbench is sampled. ``python3"
                   " benches/sweep.py record`` then keeps one line for every sample, with its figures or the reason"
                   f" it gave none. The code search is ``signoff sim {PROJECT} BENCH --corner tt --samples 0 --at"
-                  " code=0,...,15 -j 3``. This document is generated from those records by"),
+                  " code=0,...,15``. This document is generated from those records by"),
         "",
         ".. code-block:: sh",
         "",
@@ -471,9 +533,9 @@ def summary(folder, samples, command, limits=None, codes=None):
         "",
         paragraph(f"The yield against each limit that holds for a figure at that corner is given in Table"
                   f" {yield_table}. A sample passes a limit only when it gave the figure and the figure meets the"
-                  " limit, so a sample without a figure counts against every limit of its testbench. signoff judges"
-                  " only the mismatch rows on samples, and only at tt. The other rows hold the circuit without"
-                  f" mismatch, so their yields here are given for information.{absent}"),
+                  f" limit, so a sample without a figure counts against every limit of its testbench. {judged_text(rows)}"
+                  " The other rows hold the circuit without mismatch, so their yields here are given for"
+                  f" information.{absent}"),
         "",
         table(f"Table {yield_table}. Yield against each limit",
               ["Bench", "Corner", "Figure", "Limit", "Rows", "Yield"], yields),
@@ -489,7 +551,8 @@ def summary(folder, samples, command, limits=None, codes=None):
         paragraph(f"The mean, the standard deviation and the worst sample of each figure are given in Table"
                   f" {spread_table}, over the samples that gave the figure. The worst sample holds the greatest"
                   " value under a maximum and the least under a minimum. A figure without a limit has no worst"
-                  " sample."),
+                  " sample. The spread of vo_0c_v at tt is split by block in ``doc/spread.rst`` (``make"
+                  " spread``)."),
         "",
         table(f"Table {spread_table}. Spread over the mismatch samples",
               ["Bench", "Corner", "Figure", "Samples", "Mean", "Sigma", "Worst", "Worst sample"], spreads),
@@ -549,12 +612,13 @@ def count(text):
 def main(arguments):
     command, rest = (arguments[0], arguments[1:]) if arguments else ("", [])
     if command == "config" and len(rest) == 1:
-        config = crossings.mismatch_config(crossings.load(PROJECT), crossings.load(LIMITS), name="sweep",
-                                           where=CORNERS, reason=REASON, drawn=True)
+        config = sweep_config(crossings.load(PROJECT), crossings.load(LIMITS))
         crossings.write(rest[0], crossings.toml(config, "benches/sweep.py"))
     elif command == "record" and len(rest) == 4:
         folder, name, samples, path = rest
         write_record(path, split(name)[0], record(folder, name, count(samples)))
+    elif command == "sets" and not rest:
+        print(" ".join(SETS))
     elif command == "summary" and len(rest) == 3:
         folder, samples, path = rest
         text, faults, short = summary(folder, count(samples), ["python3", "benches/sweep.py", "summary", *rest])
@@ -565,7 +629,7 @@ def main(arguments):
             print(f"sweep: {fault}", file=sys.stderr)
         return 1 if faults else 0
     else:
-        raise MeasureError("usage: sweep.py config FILE | record FOLDER BENCH.CORNER SAMPLES FILE"
+        raise MeasureError("usage: sweep.py config FILE | sets | record FOLDER BENCH.CORNER SAMPLES FILE"
                            " | summary FOLDER SAMPLES FILE")
     return 0
 

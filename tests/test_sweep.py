@@ -241,8 +241,7 @@ def trim_log(bench, best):
 
 
 def sweep_folder(folder, trim=True):
-    config = crossings.mismatch_config(PROJECT, LIMITS, name="sweep", where=sweep.CORNERS, reason=sweep.REASON,
-                                       drawn=True)
+    config = sweep.sweep_config(PROJECT, LIMITS)
     crossings.write(str(folder / "sweep.toml"), crossings.toml(config, "benches/sweep.py"))
     os.makedirs(folder / "records")
     for name in sweep.SETS:
@@ -278,7 +277,7 @@ def test_summary_figures(tmp_path):
     assert ["lin_r2", "11", "0.0100", "12", "not", "the", "held", "code"] in lines
     assert "lin_r2 tt nonlin_c ≤ 0.2 C: 3/4 (75.0 %)" in short
     assert not any(entry.startswith("lin_r1 ff_cold error_c ≤ 2.5") for entry in short)
-    assert "All 4 sets finished, and every sample gave every figure of its testbench." in text
+    assert "All 5 sets finished, and every sample gave every figure of its testbench." in text
 
 
 def test_summary_with_a_missing_code_search_fails(tmp_path):
@@ -290,7 +289,7 @@ def test_summary_with_a_missing_code_search_fails(tmp_path):
 def test_summary_with_a_short_record_fails(tmp_path):
     sweep_folder(tmp_path)
     text, faults, _ = sweep.summary(str(tmp_path), 5, ["sweep.rst"], LIMITS, {"lin_r1": 7, "lin_r2": 12})
-    assert len(faults) == 4 and all("4 samples, not 5" in fault for fault in faults)
+    assert len(faults) == 5 and all("4 samples, not 5" in fault for fault in faults)
     assert "Table 4. Sets without a record" in text
 
 
@@ -327,8 +326,8 @@ def test_summary_with_only_the_error_missed(tmp_path):
     text, _, short = sweep.summary(str(tmp_path), 4, ["sweep.rst"], loosened(**{"lin_r1.error_c": 2.5}),
                                    {"lin_r1": 7, "lin_r2": 12})
     prose = " ".join(text.split())
-    assert ("Every sample meets the mismatch rows ``r1_nonlinearity_mismatch`` and ``r2_nonlinearity_mismatch``"
-            " at tt and ff_cold.") in prose
+    assert "Every sample meets the mismatch row ``r1_nonlinearity_mismatch`` at tt and ff_cold." in prose
+    assert "Every sample meets the mismatch row ``r2_nonlinearity_mismatch`` at tt, ff_cold and ss_rcbcs." in prose
     assert "The figure error_c is the untrimmed error" in prose
     assert short == ["lin_r1 tt error_c ≤ 2.5 C: 3/4 (75.0 %)", "lin_r1 ff_cold error_c ≤ 2.5 C: 3/4 (75.0 %)"]
 
@@ -343,3 +342,52 @@ def test_missed_samples_in_both_orders():
 def test_long_sample_lists_are_cut():
     assert sweep.sample_list([3, 5]) == "3, 5"
     assert sweep.sample_list(list(range(1, 14))) == "1, 2, 3, 4, 5, 6, 7, 8, 9, 10 and 3 more"
+
+
+# ------------------------------------------------------------------------------
+# Crossing corner
+# ------------------------------------------------------------------------------
+
+def test_sets_sample_range_2_alone_at_the_crossing():
+    assert sweep.SETS == ["lin_r1.tt", "lin_r2.tt", "lin_r1.ff_cold", "lin_r2.ff_cold", "lin_r2.ss_rcbcs"]
+    assert sweep.split("lin_r2.ss_rcbcs") == ("lin_r2", "ss_rcbcs")
+    with pytest.raises(MeasureError, match="not a set"):
+        sweep.split("lin_r1.ss_rcbcs")
+
+
+def test_config_takes_the_crossing_from_crossings():
+    config = sweep.sweep_config(PROJECT, LIMITS)
+    found = {entry["name"]: entry for entry in config["corner"]}
+    assert list(found) == ["tt", "ff_cold", "ss_rcbcs"]
+    assert found["ss_rcbcs"] == {"name": "ss_rcbcs", "process": "ss", "vdd": 3.0, "temp": 0,
+                                 "res": "bcs", "cap": "bcs", "hbt": "wcs"}
+    corners = {row["name"]: row["corners"] for row in config["spec"]}
+    assert corners == {"r1_nonlinearity_mismatch": ["tt", "ff_cold"],
+                       "r2_nonlinearity_mismatch": ["tt", "ff_cold", "ss_rcbcs"]}
+
+
+def test_an_unknown_crossing_fails():
+    with pytest.raises(MeasureError, match="no single crossing"):
+        sweep.crossed_corner("ss_nowhere")
+
+
+def test_summary_at_the_crossing(tmp_path):
+    sweep_folder(tmp_path)
+    every = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    rows = [dict(row, corners=every) if row.get("samples") else row for row in ROWS]
+    rows.append({"name": "r2_nonlinearity", "figure": "lin_r2.nonlin_c", "max": 0.2, "unit": "C"})
+    text, faults, short = sweep.summary(str(tmp_path), 4, ["sweep.rst"], dict(LIMITS, spec=rows),
+                                        {"lin_r1": 7, "lin_r2": 12})
+    assert faults == []
+    lines = [line.split() for line in text.splitlines()]
+    assert ["ss_rcbcs", "ss", "bcs", "wcs", "3.0", "lin_r2"] in lines
+    assert ["lin_r2", "ss_rcbcs", "nonlin_c", "≤", "0.2", "C", "1", "2"] in lines
+    assert ["lin_r2", "ss_rcbcs", "nonlin_c", "4", "0.1150", "0.0915", "0.2500", "2"] in lines
+    assert "lin_r2 ss_rcbcs nonlin_c ≤ 0.2 C: 3/4 (75.0 %)" in short
+    prose = " ".join(text.split())
+    assert ("The mismatch row ``r2_nonlinearity_mismatch`` is missed by 1 sample at tt and by 1 sample at"
+            " ff_cold.") in prose
+    assert "ss_rcbcs is not a corner of the specification, so signoff judges no row there." in prose
+    assert "signoff judges only the mismatch rows on samples, with 16 samples at tt, ss_hot, ss_cold and ff_cold." in prose
+    assert "the first 16 samples at tt and ff_cold are those of the rows" in prose
+    assert "ss_rcbcs is the crossing of the same name in ``benches/crossings.py``" in prose
