@@ -33,6 +33,7 @@ LAYOUT = "layout/brokaw.tcl"
 
 # qarea='agauss(1, 0.1, (mm_ok != 1 ? 0 : 1))' draws the emitter area of one instance
 AREA_DRAW = re.compile(r"qarea\s*=\s*'agauss\(\s*([\d.eE+-]+)\s*,\s*([\d.eE+-]+)\s*,\s*\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\)\s*\)'")
+DEVICE = re.compile(r"(?ims)^\.subckt\s+npn13G2\s.*?^\.ends\b")
 UNIT = re.compile(r"(?m)^\s*x(q[12])_\d+\s.*\bnpn13G2\b")
 PITCH = re.compile(r"(?m)^\s*set ([pq])\s+([\d.]+)\s*$")
 
@@ -113,9 +114,12 @@ def kit_draw(path):
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: missing")
     with open(path, errors="replace") as stream:
-        found = AREA_DRAW.findall(stream.read())
+        devices = DEVICE.findall(stream.read())
+    if len(devices) != 1:
+        raise MeasureError(f"{path}: {len(devices)} subcircuits npn13G2, not one")
+    found = AREA_DRAW.findall(devices[0])
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} qarea agauss draws, not one")
+        raise MeasureError(f"{path}: {len(found)} qarea agauss draws in npn13G2, not one")
     nominal, deviation = (float(text) for text in found[0])
     if nominal <= 0 or deviation <= 0:
         raise MeasureError(f"{path}: qarea draw {nominal:g}, {deviation:g} is not a positive spread")
@@ -192,6 +196,20 @@ def check_count(folder, bench, samples):
         raise MeasureError(f"{bench}: more than {samples} samples ran ({', '.join(sorted(extra))})")
 
 
+def check_seed(folder, bench, sample):
+    """Sample k must carry seed k, so every bench draws with the same seeds."""
+    place = run_folder(folder, bench, sample)
+    deck = "header.spice" if bench == "model" else "run.sp"
+    path = os.path.join(place, deck)
+    seed = ""
+    if os.path.isfile(path):
+        with open(path) as stream:
+            match = sweep.SEED.search(stream.read())
+        seed = match[1] if match else ""
+    if seed != str(sample):
+        raise MeasureError(f"{path}: seed '{seed}', not {sample}")
+
+
 def vo_0c(folder, bench, sample):
     found, fault = sweep.sample_figures(run_folder(folder, bench, sample), bench)
     if "vo_0c_v" not in found:
@@ -199,8 +217,8 @@ def vo_0c(folder, bench, sample):
     return found["vo_0c_v"]
 
 
-def bandgap_run(folder, sample=None):
-    """VBG and VE at 0 C of one bg_temp run."""
+def bandgap_run(folder, sample):
+    """VBG and VE at 0 C of one bg_temp sample."""
     path = os.path.join(run_folder(folder, "bg_temp", sample), "bg_temp.txt")
     temperature, (_, vbg, ve, *_) = model_bench.swept(path, 7)
     if abs(temperature[0] - TEMPERATURE) > 1e-9:
@@ -226,20 +244,22 @@ def collect(folder, samples):
     finished(folder)
     for bench in BENCHES:
         check_count(folder, bench, samples)
+        for sample in range(1, samples + 1):
+            check_seed(folder, bench, sample)
     nominal = model_run(folder)
-    bandgap = [bandgap_run(folder, sample)[0] for sample in range(1, samples + 1)]
+    bandgap = [bandgap_run(folder, sample) for sample in range(1, samples + 1)]
     models = [model_run(folder, sample) for sample in range(1, samples + 1)]
     found = {}
     for range_, bench in RANGES.items():
         point = operating_point(nominal, range_)
         figures = {block: [] for block in [*BLOCKS, "model"]}
-        figures["bandgap"] = bandgap
+        figures["bandgap"] = [vbg for vbg, _ in bandgap]
         for model in models:
             for block, value in block_figures(model, point, range_).items():
                 figures[block].append(value)
         figures["circuit"] = [vo_0c(folder, bench, sample) for sample in range(1, samples + 1)]
         found[range_] = {"weights": weights(nominal, range_), "figures": figures}
-    return found, bandgap_run(folder)
+    return found, statistics.fmean(ve for _, ve in bandgap)
 
 
 # ------------------------------------------------------------------------------
@@ -303,9 +323,8 @@ def array_lines(results, draw, units, gain, pitch):
     return lines
 
 
-def document(folder, samples, command, found, nominal_bandgap, draw, units, pitch):
+def document(folder, samples, command, found, ve, draw, units, pitch):
     lines, results = split_lines(found)
-    vbg, ve = nominal_bandgap
     small, large = units
     gain = ptat_gain(ve, small, large)
     array = array_lines(results, draw, units, gain, pitch)
@@ -351,9 +370,8 @@ def document(folder, samples, command, found, nominal_bandgap, draw, units, pitc
         "",
         paragraph(f"All runs are one command, ``signoff sim {PROJECT} {' '.join(BENCHES)} --corner {CORNER}"
                   f" --samples {samples} -j 2``, on the schematic with the Brokaw cell's extracted wiring"
-                  f" capacitance. Sample k is run with seed k at every testbench, so each testbench has the same"
-                  f" {samples} seeds, and the first 16 are those of the mismatch rows. This document is generated"
-                  " by"),
+                  " capacitance. Sample k is run with seed k (``.option seed=k``) at every testbench, as in"
+                  " signoff's own mismatch rows. This document is generated by"),
         "",
         ".. code-block:: sh",
         "",
@@ -389,13 +407,13 @@ def document(folder, samples, command, found, nominal_bandgap, draw, units, pitc
         "",
         "    dVBG = VT · (a · e2 - (1 + a) · e1),   a = VE / dVBE,   dVBE = VT ln(n2 / n1)",
         "",
-        paragraph(f"At 0 C the nominal ``bg_temp`` run gives VE = {ve:.4f} V, so a = {gain:.2f}, and the array"
+        paragraph(f"At 0 C the ``bg_temp`` samples give a mean VE of {ve:.4f} V, so a = {gain:.2f}, and the array"
                   f" alone gives VBG a sigma of {mv(drawn)} mV. The small side carries"
                   f" {100 * (1 + gain) ** 2 / small / ((1 + gain) ** 2 / small + gain ** 2 / large):.0f} % of that"
                   " variance. Through c_bg this is"
                   f" {100 * share[1]:.0f} % of the whole circuit's variance on range 1 and {100 * share[2]:.0f} %"
-                  " on range 2. This share is a calculation from the kit's figure and the nominal run, not a"
-                  " sample run."),
+                  " on range 2. This share is a calculation from the kit's figure and the mean of the samples, not"
+                  " a sample run."),
         "",
         paragraph("The array's sigma falls as the square root of its count at the same ratio. Table 2 gives it for"
                   " twice and four times the drawn count, with the places of a near-square array and its ring of"
@@ -421,9 +439,9 @@ def main(arguments):
     count = sweep.count(samples)
     if count < 2:
         raise MeasureError("SAMPLES must be 2 or more for a sigma")
-    found, nominal_bandgap = collect(folder, count)
+    found, ve = collect(folder, count)
     kit = os.path.join(os.environ.get("PDK_ROOT", ""), HBT_MISMATCH)
-    text = document(folder, count, ["python3", "benches/spread.py", *arguments], found, nominal_bandgap,
+    text = document(folder, count, ["python3", "benches/spread.py", *arguments], found, ve,
                     kit_draw(kit), array_units(), unit_pitch())
     crossings.write(path, text)
     print(text, end="")

@@ -178,6 +178,8 @@ def runs(folder, exit_line="signoff exit 1", samples=2):
         os.makedirs(run)
         with open(os.path.join(run, "post.log"), "w") as stream:
             stream.write(f"nonlin_c = 0.01\nerror_c = 1.0\nvo_0c_v = {0.5 + 0.01 * sample}\n")
+        with open(os.path.join(run, "run.sp"), "w") as stream:
+            stream.write(f"* run at tt\n.option seed={sample} method=gear\n")
         run = spread.run_folder(str(folder), "bg_temp", sample)
         os.makedirs(run)
         shutil.copy(case("spread_bg_temp.txt"), os.path.join(run, "bg_temp.txt"))
@@ -188,6 +190,17 @@ def test_reading_the_runs(tmp_path):
     spread.finished(str(tmp_path))
     assert spread.vo_0c(str(tmp_path), "lin_r1", 2) == pytest.approx(0.52, rel=1e-12)
     assert spread.bandgap_run(str(tmp_path), 1) == pytest.approx((1.05, 0.24), rel=1e-9)
+
+
+def test_seeds_must_follow_the_sample(tmp_path):
+    runs(tmp_path)
+    spread.check_seed(str(tmp_path), "lin_r1", 2)
+    with open(os.path.join(spread.run_folder(str(tmp_path), "lin_r1", 2), "run.sp"), "w") as stream:
+        stream.write("* run at tt\n.option seed=7 method=gear\n")
+    with pytest.raises(MeasureError, match="seed '7', not 2"):
+        spread.check_seed(str(tmp_path), "lin_r1", 2)
+    with pytest.raises(MeasureError, match="seed '', not 1"):
+        spread.check_seed(str(tmp_path), "bg_temp", 1)
 
 
 def test_an_unfinished_or_crashed_run_fails(tmp_path):
@@ -241,7 +254,7 @@ def found_runs():
 
 def test_document_figures():
     text = spread.document("build/spread", 3, ["python3", "benches/spread.py", "table", "build/spread", "3",
-                                               "doc/spread.rst"], found_runs(), (1.05, 0.2447), 0.1, (4, 32), (7.5, 7.6))
+                                               "doc/spread.rst"], found_runs(), 0.2447, 0.1, (4, 32), (7.5, 7.6))
     lines = [line.split() for line in text.splitlines()]
     assert ["1", "bandgap", "``bg_temp``", "VBG", "2.00", "-9.000", "18.00", "92.8"] in lines
     assert ["1", "RSS", "of", "the", "blocks", "18.68", "100.0"] in lines
