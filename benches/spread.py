@@ -32,7 +32,8 @@ CORE = "spice/bg_core.sp"
 LAYOUT = "layout/brokaw.tcl"
 
 # qarea='agauss(1, 0.1, (mm_ok != 1 ? 0 : 1))' draws the emitter area of one instance
-AREA_DRAW = re.compile(r"qarea\s*=\s*'agauss\(\s*([\d.eE+-]+)\s*,\s*([\d.eE+-]+)\s*,\s*\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\)\s*\)'")
+AREA_DRAW = re.compile(r"qarea\s*=\s*'agauss\(\s*([\d.eE+-]+)\s*,\s*([\d.eE+-]+)\s*,"
+                       r"\s*\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\)\s*\)'")
 DEVICE = re.compile(r"(?ims)^\.subckt\s+npn13G2\s.*?^\.ends\b")
 UNIT = re.compile(r"(?m)^\s*x(q[12])_\d+\s.*\bnpn13G2\b")
 PITCH = re.compile(r"(?m)^\s*set ([pq])\s+([\d.]+)\s*$")
@@ -79,21 +80,45 @@ def block_figures(sample, point, range_, temperature=TEMPERATURE):
             "model": float(sample.vo(t, range_))}
 
 
+# A sample's weight or gain this far from the nominal means its block deck found
+# another operating point, so the sample is left out of that block.
+DRIFT = 0.1
+
+
+def out_of_state(sample, nominal, range_, temperature=TEMPERATURE):
+    """Blocks of one model sample whose response at 0 C is far from the nominal's, each with the reason."""
+    def summer(model):
+        return model.summers[range_].weights(model.held[range_])
+
+    checks = {"summer": [("c_ia", lambda model: summer(model).via(temperature)),
+                         ("c_bg", lambda model: summer(model).vbg(temperature))],
+              "amplifier": [("G", lambda model: model.amplifier.gain(temperature))]}
+    found = {}
+    for block, pairs in checks.items():
+        for name, read in pairs:
+            ours, theirs = float(read(sample)), float(read(nominal))
+            if abs(ours - theirs) > DRIFT * abs(theirs):
+                found[block] = f"{name} at 0 C is {ours:.4g} against {theirs:.4g} in the nominal run"
+                break
+    return found
+
+
 def sigma(values, what):
-    values = [float(value) for value in values]
+    """Sigma and count of the samples that gave a value; None marks a sample left out."""
+    values = [float(value) for value in values if value is not None]
     if len(values) < 2:
         raise MeasureError(f"{what}: {len(values)} samples, so no sigma")
     if not all(math.isfinite(value) for value in values):
         raise MeasureError(f"{what}: a sample is not a number")
-    return statistics.stdev(values)
+    return statistics.stdev(values), len(values)
 
 
 def split(figures, gains):
     """Sigma of each block's figure, its weight and its sigma at VO, with the RSS of the blocks."""
     lines = {}
     for block in BLOCKS:
-        spread = sigma(figures[block], block)
-        lines[block] = {"sigma": spread, "weight": gains[block], "at_vo": abs(gains[block]) * spread}
+        spread, count = sigma(figures[block], block)
+        lines[block] = {"sigma": spread, "count": count, "weight": gains[block], "at_vo": abs(gains[block]) * spread}
     rss = math.sqrt(sum(line["at_vo"] ** 2 for line in lines.values()))
     for line in lines.values():
         line["share"] = line["at_vo"] ** 2 / rss ** 2 if rss else 0.0
@@ -254,11 +279,14 @@ def collect(folder, samples):
         point = operating_point(nominal, range_)
         figures = {block: [] for block in [*BLOCKS, "model"]}
         figures["bandgap"] = [vbg for vbg, _ in bandgap]
-        for model in models:
+        left = []
+        for sample, model in enumerate(models, 1):
+            faults = out_of_state(model, nominal, range_)
+            left += [[str(range_), str(sample), block, reason] for block, reason in faults.items()]
             for block, value in block_figures(model, point, range_).items():
-                figures[block].append(value)
+                figures[block].append(None if block in faults or block == "model" and faults else value)
         figures["circuit"] = [vo_0c(folder, bench, sample) for sample in range(1, samples + 1)]
-        found[range_] = {"weights": weights(nominal, range_), "figures": figures}
+        found[range_] = {"weights": weights(nominal, range_), "figures": figures, "left": left}
     return found, statistics.fmean(ve for _, ve in bandgap)
 
 
@@ -292,47 +320,59 @@ def split_lines(found):
     lines, results = [], {}
     for range_, entry in found.items():
         blocks, rss = split(entry["figures"], entry["weights"])
-        circuit = sigma(entry["figures"]["circuit"], f"{RANGES[range_]} vo_0c_v")
-        model = sigma(entry["figures"]["model"], "model VO")
+        circuit, circuit_count = sigma(entry["figures"]["circuit"], f"{RANGES[range_]} vo_0c_v")
+        model, model_count = sigma(entry["figures"]["model"], "model VO")
         results[range_] = (blocks, rss, circuit, model)
         for block in BLOCKS:
             line = blocks[block]
             source, figure = SOURCES[block]
-            lines.append([str(range_), block, source, figure, mv(line["sigma"]), f"{line['weight']:+.3f}",
-                          mv(line["at_vo"]), f"{100 * line['share']:.1f}"])
-        lines.append([str(range_), "RSS of the blocks", "", "", "", "", mv(rss), "100.0"])
-        lines.append([str(range_), "model, every block drawn", "``model``", "VO", "", "", mv(model), ""])
-        lines.append([str(range_), "whole circuit", f"``{RANGES[range_]}``", "vo_0c_v", "", "", mv(circuit), ""])
+            lines.append([str(range_), block, source, figure, str(line["count"]), mv(line["sigma"]),
+                          f"{line['weight']:+.3f}", mv(line["at_vo"]), f"{100 * line['share']:.1f}"])
+        lines.append([str(range_), "RSS of the blocks", "", "", "", "", "", mv(rss), "100.0"])
+        lines.append([str(range_), "model, every block drawn", "``model``", "VO", str(model_count), "", "",
+                      mv(model), ""])
+        lines.append([str(range_), "whole circuit", f"``{RANGES[range_]}``", "vo_0c_v", str(circuit_count), "", "",
+                      mv(circuit), ""])
     return lines, results
 
 
-def array_lines(results, draw, units, gain, pitch):
+SCALES = (1, 2, 4)
+
+
+def array_options(results, draw, units, gain, pitch):
+    """Per count scale: units of each side, VBG sigma, VO sigma of each range, array places and area."""
     small, large = units
-    cell = pitch[0] * pitch[1]
-    lines = []
-    for scale in (1, 2, 4):
+    options = []
+    for scale in SCALES:
         spread = array_sigma(draw, scale * small, scale * large, gain)
         cells = array_cells(scale * (small + large))
-        line = [f"{scale * small}:{scale * large}", mv(spread)]
-        for range_ in RANGES:
-            _, _, circuit, _ = results[range_]
-            bandgap = abs(results[range_][0]["bandgap"]["weight"])
-            line += [mv(bandgap * spread), f"{100 * (bandgap * spread) ** 2 / circuit ** 2:.0f}"]
-        line += [str(cells), f"{cells * cell:.0f}"]
-        lines.append(line)
-    return lines
+        at_vo = [abs(results[range_][0]["bandgap"]["weight"]) * spread for range_ in RANGES]
+        options.append((scale * small, scale * large, spread, at_vo, cells, cells * pitch[0] * pitch[1]))
+    return options
+
+
+def agreement(calculated, sampled, count):
+    """How the array's calculated VBG sigma compares with the cell's sampled one."""
+    error = sampled / math.sqrt(2 * (count - 1))
+    text = (f"against {mv(sampled)} mV of the whole cell over {count} ``bg_temp`` samples, whose standard"
+            f" error is {mv(error)} mV.")
+    if abs(calculated - sampled) <= 2 * error:
+        return text + " The two agree within two standard errors, so the array carries nearly all of the cell's spread."
+    return text + " The two differ by more than two standard errors."
 
 
 def document(folder, samples, command, found, ve, draw, units, pitch):
     lines, results = split_lines(found)
     small, large = units
     gain = ptat_gain(ve, small, large)
-    array = array_lines(results, draw, units, gain, pitch)
+    options = array_options(results, draw, units, gain, pitch)
+    array = [[f"{one}:{two}", mv(spread), *(mv(value) for value in at_vo), str(cells), f"{area:.0f}"]
+             for one, two, spread, at_vo, cells, area in options]
+    quarter = options[SCALES.index(4)]
     first = results[1]
     top = largest(first[0])
     drawn = array_sigma(draw, small, large, gain)
-    share = {range_: (abs(results[range_][0]["bandgap"]["weight"]) * drawn) ** 2 / results[range_][2] ** 2
-             for range_ in RANGES}
+    sampled = first[0]["bandgap"]
     parts = [
         ".. " + "=" * 76,
         f".. {command[-1]}   VO spread at 0 C split by block",
@@ -387,8 +427,8 @@ def document(folder, samples, command, found, ve, draw, units, pitch):
                   " variances."),
         "",
         table(f"Table 1. Sigma of VO at 0 C by block, {samples} samples at {CORNER}, schematic",
-              ["Range", "Block", "Samples from", "Figure at 0 C", "Sigma (mV)", "dVO/dX", "At VO (mV)", "Share (%)"],
-              lines),
+              ["Range", "Block", "Samples from", "Figure at 0 C", "Samples", "Sigma (mV)", "dVO/dX", "At VO (mV)",
+               "Share (%)"], lines),
         "",
         paragraph(f"On range 1 the {top} carries {100 * first[0][top]['share']:.0f} % of the blocks' variance."
                   f" The blocks add to {mv(first[1])} mV against {mv(first[2])} mV of the whole circuit on range 1,"
@@ -396,6 +436,20 @@ def document(folder, samples, command, found, ve, draw, units, pitch):
                   f" samples a sigma is known to about {100 / math.sqrt(2 * (samples - 1)):.0f} % (one standard"
                   " error)."),
         "",
+    ]
+    left = [line for entry in found.values() for line in entry["left"]]
+    if left:
+        parts += [
+            paragraph(f"A model sample whose summer weights or amplifier gain at 0 C lie more than"
+                      f" {100 * DRIFT:.0f} % from the nominal run has found another operating point in its block"
+                      " deck. It is left out of that block and of the model line, and is listed in Table 2. The"
+                      " whole-circuit samples keep every seed."),
+            "",
+            table("Table 2. Model samples left out", ["Range", "Sample", "Block", "Reason"], left),
+            "",
+        ]
+    array_table = 3 if left else 2
+    parts += [
         "3 The npn array",
         "---------------",
         "",
@@ -408,22 +462,27 @@ def document(folder, samples, command, found, ve, draw, units, pitch):
         "    dVBG = VT · (a · e2 - (1 + a) · e1),   a = VE / dVBE,   dVBE = VT ln(n2 / n1)",
         "",
         paragraph(f"At 0 C the ``bg_temp`` samples give a mean VE of {ve:.4f} V, so a = {gain:.2f}, and the array"
-                  f" alone gives VBG a sigma of {mv(drawn)} mV. The small side carries"
-                  f" {100 * (1 + gain) ** 2 / small / ((1 + gain) ** 2 / small + gain ** 2 / large):.0f} % of that"
-                  " variance. Through c_bg this is"
-                  f" {100 * share[1]:.0f} % of the whole circuit's variance on range 1 and {100 * share[2]:.0f} %"
-                  " on range 2. This share is a calculation from the kit's figure and the mean of the samples, not"
-                  " a sample run."),
+                  f" alone gives VBG a sigma of {mv(drawn)} mV, {agreement(drawn, sampled['sigma'], sampled['count'])}"
+                  " The small side carries"
+                  f" {100 * (1 + gain) ** 2 / small / ((1 + gain) ** 2 / small + gain ** 2 / large):.0f} % of the"
+                  " array's variance, because it has fewer units and the larger weight, 1 + a against a. The"
+                  " array's sigma is a calculation from the kit's figure and the mean VE of the samples, not a"
+                  " sample run."),
         "",
-        paragraph("The array's sigma falls as the square root of its count at the same ratio. Table 2 gives it for"
+        paragraph(f"The array's sigma falls as the square root of its count at the same ratio. Table {array_table}"
+                  " gives it for"
                   " twice and four times the drawn count, with the places of a near-square array and its ring of"
                   f" dummies at the drawn pitch of {pitch[0]:g} x {pitch[1]:g} um (``{LAYOUT}``). Four times the"
                   " count halves the array's sigma at VO, and twice the count halves its variance. The area is the"
-                  " array's alone, without the resistor bank or the longer straps. No circuit is changed here."),
+                  " array's alone, without the resistor bank or the longer straps."),
         "",
-        table("Table 2. Array sigma against its unit count, calculated",
-              ["Units n1:n2", "VBG (mV)", "VO range 1 (mV)", "Share range 1 (%)", "VO range 2 (mV)",
-               "Share range 2 (%)", "Places", "Area (um2)"], array),
+        table(f"Table {array_table}. Array sigma against its unit count, calculated",
+              ["Units n1:n2", "VBG (mV)", "VO range 1 (mV)", "VO range 2 (mV)", "Places", "Area (um2)"], array),
+        "",
+        paragraph(f"Halving the array's part of the spread of VO takes {quarter[0]}:{quarter[1]} units, which bring"
+                  f" it to {mv(quarter[3][0])} mV on range 1 and {mv(quarter[3][1])} mV on range 2. The array then"
+                  f" takes {quarter[5]:.0f} um2 against {options[0][5]:.0f} um2 as drawn,"
+                  f" {quarter[5] - options[0][5]:.0f} um2 more. No circuit is changed here."),
     ]
     return "\n".join(parts) + "\n"
 

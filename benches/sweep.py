@@ -533,7 +533,8 @@ def summary(folder, samples, command, limits=None, codes=None):
         "",
         paragraph(f"The yield against each limit that holds for a figure at that corner is given in Table"
                   f" {yield_table}. A sample passes a limit only when it gave the figure and the figure meets the"
-                  f" limit, so a sample without a figure counts against every limit of its testbench. {judged_text(rows)}"
+                  " limit, so a sample without a figure counts against every limit of its testbench."
+                  f" {judged_text(rows)}"
                   " The other rows hold the circuit without mismatch, so their yields here are given for"
                   f" information.{absent}"),
         "",

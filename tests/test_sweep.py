@@ -388,6 +388,7 @@ def test_summary_at_the_crossing(tmp_path):
     assert ("The mismatch row ``r2_nonlinearity_mismatch`` is missed by 1 sample at tt and by 1 sample at"
             " ff_cold.") in prose
     assert "ss_rcbcs is not a corner of the specification, so signoff judges no row there." in prose
-    assert "signoff judges only the mismatch rows on samples, with 16 samples at tt, ss_hot, ss_cold and ff_cold." in prose
+    assert ("signoff judges only the mismatch rows on samples, with 16 samples at tt, ss_hot, ss_cold and"
+            " ff_cold.") in prose
     assert "the first 16 samples at tt and ff_cold are those of the rows" in prose
     assert "ss_rcbcs is the crossing of the same name in ``benches/crossings.py``" in prose
