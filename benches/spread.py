@@ -401,7 +401,8 @@ def document(folder, samples, command, found, ve, draw, units, pitch):
         "    dVO/dVOsum = 1",
         "",
         paragraph("Here VIA is the amplifier's output at the nominal drop and VREFX, so it holds the offsets of"
-                  " both ia_amp stages and the gain error of ia_network, and its input-referred offset is VIA / G."
+                  " both ia_amp stages and the gain error of ia_network. Its spread divided by G is the amplifier's"
+                  " offset referred to its input."
                   " Voff is the excitation's offset of RTDN from VREFX, which sets the element's current through"
                   " the external RSET. VOsum is the summer's output at the nominal VIA, VBG and VREFX. The VBG"
                   " samples are those of ``bg_temp`` (the Brokaw cell with its bias and summer load), and the other"
@@ -430,7 +431,7 @@ def document(folder, samples, command, found, ve, draw, units, pitch):
               ["Range", "Block", "Samples from", "Figure at 0 C", "Samples", "Sigma (mV)", "dVO/dX", "At VO (mV)",
                "Share (%)"], lines),
         "",
-        paragraph(f"On range 1 the {top} carries {100 * first[0][top]['share']:.0f} % of the blocks' variance."
+        paragraph(f"On range 1 the {top} carries {100 * first[0][top]['share']:.1f} % of the blocks' variance."
                   f" The blocks add to {mv(first[1])} mV against {mv(first[2])} mV of the whole circuit on range 1,"
                   f" and to {mv(results[2][1])} mV against {mv(results[2][2])} mV on range 2. With {samples}"
                   f" samples a sigma is known to about {100 / math.sqrt(2 * (samples - 1)):.0f} % (one standard"
