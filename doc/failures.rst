@@ -234,6 +234,23 @@ schematic, at the corner named.
    the whole ``signoff run`` converges without a transient fallback. The cell alone is
    still simulated from Magic's own extraction.
 
+   A later check solved the whole circuit's operating point by hand from the ``lin_r1``
+   decks of ``signoff sim`` at tt, ss_cold and ff_cold, at 0 and 27 C, once with the
+   annotated cell and once with Magic's flat netlist in its place. Summed by model, L and
+   terminal nets, the two hold the same MOS, rppd, MIM and HBT content, and the flat one
+   adds the 28 npn13G2 and two rppd dummies with every terminal on VSS. The annotated
+   cell converged at all six points, but only after gmin stepping. The flat cell
+   converged at ss_cold and ff_cold at 0 C and failed at the other four points ("Transient
+   op failed, timestep too small"). A ``.nodeset`` of the 144 annotated nets let it
+   converge without stepping in under 1 s at 0 C at every corner, within 0.05 uV of the
+   annotated VO (0.51008564 against 0.51008567 V at tt). At 27 C the same start failed at
+   tt and needed gmin stepping at ss_cold and ff_cold. The outcome follows the order of the
+   device lines and repeats exactly for a given order. Of 11 orders, 1 converged at tt,
+   9 at ff_cold and all 11 at ss_cold at 0 C, but 3 of those at ss_cold settled with VO
+   near 0.15 V. The DC solution is therefore the same, and the fault is in the operating
+   point search of ngspice. A converged flat operating point is no proof of the right
+   state, so the whole-circuit testbenches keep the annotated view.
+
 6.2 EXTBlock too close in the resistor bank
    With the rppd generator's default segment spacing of 0.48 um, the EXTBlock that
    ``layout/extblock.py`` grows 0.18 um around each segment left 0.12 um between
@@ -256,3 +273,14 @@ schematic, at the corner named.
    2. Sign-off holds the untrimmed error at the corners without mismatch, where it is met.
    The spread has not been split by block yet, and no fix has been tried. The item stands
    in ``signoff/pending``.
+
+7.3 The summer's block deck under mismatch
+   In ``make spread`` (16 samples at tt), the ``model`` testbench's summer deck
+   (``benches/model_sum.sp``) settled at 0 C in a false state with internal nodes of the
+   amplifier tens of volts outside the rails in range 1 of sample 6 and range 2 of sample
+   16, while the whole-circuit samples were normal. A ``.nodeset`` of the amplifier's bias
+   nodes mended sample 6 in a hand run, but over the 16 samples of ``signoff sim
+   signoff/paula.toml model --corner tt --samples 16`` it moved the nominal
+   ``model_agreement`` figure from 0.0027 to 0.0149 C and left one sample at 1.09 C, so it
+   was not kept. The deck is unchanged, and ``doc/spread.rst`` lists the samples it leaves
+   out. No sign-off row runs the model over mismatch.
