@@ -1,32 +1,57 @@
 * ==============================================================================
-* ia_amp.sp   two-stage amplifier of the instrumentation amplifier
+* ia_amp.sp   telescopic two-stage amplifier of the instrumentation amplifier
 * ==============================================================================
 
 .subckt ia_amp VDD VSS INP INN OUT IB
 
 * bias input and PMOS sources
-xmp_bias   IB    IB    VDD   VDD   sg13_hv_pmos w=16u  l=1u  ng=1    $ 10 uA unit, low Vdsat for input headroom
-xmp_tail   tail  IB    VDD   VDD   sg13_hv_pmos w=320u l=1u  ng=20   $ 200 uA
-xmp_out    OUT   IB    VDD   VDD   sg13_hv_pmos w=560u l=1u  ng=35   $ 350 uA, sources the gain network
+xmp_bias   IB     IB     VDD    VDD    sg13_hv_pmos w=16u   l=1u  ng=1    $ 10 uA unit, low Vdsat for input headroom
+xmp_tail   tail   IB     VDD    VDD    sg13_hv_pmos w=320u  l=1u  ng=20   $ 200 uA
+xmp_out    OUT    IB     VDD    VDD    sg13_hv_pmos w=560u  l=1u  ng=35   $ 350 uA, sources the gain network
+
+* PMOS cascode gate
+* The gate is taken from the tail and not from a fixed level, so the pair keeps
+* the same drain-source voltage over the whole input common-mode range. The
+* branch draws about 5 uA out of the tail and adds no supply current.
+xmp_pdiode pdiode pdiode tail   tail   sg13_hv_pmos w=20u   l=1u  ng=1    $ one cascode finger at 5 uA, tracks the cascode VSG
+xr_pshift  pdiode pcas   VSS    rppd w=1u l=200u b=0                      $ 52 kohm, about 0.3 V across the pair
+xr_preturn pcas   VSS    VSS    rppd w=1u l=700u b=0                      $ 181 kohm return to VSS
 
 * input pair
-xmp_inn    mir   INN   tail  tail  sg13_hv_pmos w=4800u l=5u ng=240  $ 24000 um2 at 100 uA, near weak inversion for low 1/f and thermal noise
-xmp_inp    first INP   tail  tail  sg13_hv_pmos w=4800u l=5u ng=240  $ matches xmp_inn
+xmp_inn    pair_n INN    tail   tail   sg13_hv_pmos w=4800u l=5u  ng=240  $ 24000 um2 at 100 uA, near weak inversion for low 1/f and thermal noise
+xmp_inp    pair_p INP    tail   tail   sg13_hv_pmos w=4800u l=5u  ng=240  $ matches xmp_inn
 
-* NMOS load
-xmn_la     mir   mir   VSS   VSS   sg13_hv_nmos w=320u l=40u ng=16   $ Vov 0.5 V at 100 uA keeps the load noise low
-xmn_lb     first mir   VSS   VSS   sg13_hv_nmos w=320u l=40u ng=16   $ matches xmn_la
+* PMOS cascodes
+xmp_ca     ncas   pcas   pair_n pair_n sg13_hv_pmos w=400u  l=1u  ng=20   $ weak inversion, Vdsat about 0.17 V
+xmp_cb     first  pcas   pair_p pair_p sg13_hv_pmos w=400u  l=1u  ng=20   $ matches xmp_ca
+
+* self-biased cascoded NMOS load
+xr_nshift  ncas   mir    VSS    rppd w=4u l=32u b=0                       $ 2.1 kohm, holds the load devices just above Vdsat
+xmn_ca     mir    ncas   sink_a VSS    sg13_hv_nmos w=1280u l=4u  ng=64   $ wide for a low Vdsat, long for gain
+xmn_cb     first  ncas   sink_b VSS    sg13_hv_nmos w=1280u l=4u  ng=64   $ matches xmn_ca
+xmn_la     sink_a mir    VSS    VSS    sg13_hv_nmos w=640u  l=40u ng=32   $ Vov 0.35 V, low gm keeps the load noise near the pair's share
+xmn_lb     sink_b mir    VSS    VSS    sg13_hv_nmos w=640u  l=40u ng=32   $ matches xmn_la
 
 * output stage
-xmn_out    OUT   first VSS   VSS   sg13_hv_nmos w=160u l=1u  ng=16   $ wide, so VGS moves little between the two amplifiers
+* At ff and 125 C the first amplifier's output device carries under 70 uA and
+* its gate sets the floor of the cascoded load. The device is kept narrow to
+* raise that gate level, and wide enough to stay saturated at 580 uA with OUT
+* at 0.5 V in the second amplifier.
+xmn_out    OUT    first  VSS    VSS    sg13_hv_nmos w=60u   l=1u  ng=6    $ gate 0.63 V at 67 uA, ff and 125 C
 
 * Miller compensation
-xc_comp    first zero  cap_cmim w=191u l=191u                        $ 54 pF, keeps A1 clear of the load mirror pole
-xr_zero    zero  OUT   VSS   rppd w=4u l=30u b=0                     $ 2 kohm nulling resistor
+* Each plate model puts an inner node behind 55 mohm on its first terminal, so
+* the top plates face the nulling resistor and not the first-stage output.
+xc_comp1   zero   first  cap_cmim w=74u l=74u                             $ 8.2 pF, 5476 um2 under MIM.g
+xc_comp2   zero   first  cap_cmim w=74u l=74u                             $ as xc_comp1
+xc_comp3   zero   first  cap_cmim w=74u l=74u                             $ as xc_comp1
+xc_comp4   zero   first  cap_cmim w=74u l=74u                             $ as xc_comp1
+xc_comp5   zero   first  cap_cmim w=74u l=74u                             $ as xc_comp1, 41 pF in all
+xr_zero    zero   OUT    VSS    rppd w=4u l=45u b=0                       $ 2.9 kohm, left-half-plane zero for about 60 deg at ff and 125 C
 
 * wire estimates
-cw_out     OUT   VSS   30f                                           $ wire estimate
-cw_first   first VSS   10f                                           $ wire estimate
-cw_tail    tail  VSS   20f                                           $ wire estimate
+cw_out     OUT    VSS    30f                                              $ wire estimate
+cw_first   first  VSS    10f                                              $ wire estimate
+cw_tail    tail   VSS    20f                                              $ wire estimate
 
 .ends ia_amp
