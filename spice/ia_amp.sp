@@ -40,14 +40,16 @@ xmn_lb     sink_b mir    VSS    VSS    sg13_hv_nmos w=640u  l=40u ng=32   $ matc
 xmn_out    OUT    first  VSS    VSS    sg13_hv_nmos w=60u   l=1u  ng=6    $ gate 0.63 V at 67 uA, ff and 125 C
 
 * Miller compensation
-* Each plate model puts an inner node behind 55 mohm on its first terminal, so
-* the top plates face the nulling resistor and not the first-stage output.
-xc_comp1   zero   first  cap_cmim w=74u l=74u                             $ 8.2 pF, 5476 um2 under MIM.g
-xc_comp2   zero   first  cap_cmim w=74u l=74u                             $ as xc_comp1
-xc_comp3   zero   first  cap_cmim w=74u l=74u                             $ as xc_comp1
-xc_comp4   zero   first  cap_cmim w=74u l=74u                             $ as xc_comp1
-xc_comp5   zero   first  cap_cmim w=74u l=74u                             $ as xc_comp1, 41 pF in all
-xr_zero    zero   OUT    VSS    rppd w=4u l=45u b=0                       $ 2.9 kohm, left-half-plane zero for about 60 deg at ff and 125 C
+* The plate model puts an inner node behind 55 mohm on its first terminal. With
+* those nodes on the resistor side of the plates, Newton went to NaN in a
+* mismatch sample at ss and 0 C, so the top plates face OUT and the nulling
+* resistor sits between the plates and the first-stage output.
+xc_comp1   OUT    zero   cap_cmim w=74u l=74u                             $ 8.2 pF, 5476 um2 under MIM.g
+xc_comp2   OUT    zero   cap_cmim w=74u l=74u                             $ as xc_comp1
+xc_comp3   OUT    zero   cap_cmim w=74u l=74u                             $ as xc_comp1
+xc_comp4   OUT    zero   cap_cmim w=74u l=74u                             $ as xc_comp1
+xc_comp5   OUT    zero   cap_cmim w=74u l=74u                             $ as xc_comp1, 41 pF in all
+xr_zero    first  zero   VSS    rppd w=4u l=45u b=0                       $ 2.9 kohm, left-half-plane zero for about 60 deg at ff and 125 C
 
 * wire estimates
 cw_out     OUT    VSS    30f                                              $ wire estimate
