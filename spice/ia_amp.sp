@@ -29,14 +29,14 @@ xmp_cb     first  pcas   pair_p pair_p sg13_hv_pmos w=400u  l=1u  ng=20   $ matc
 xr_nshift  ncas   mir    VSS    rppd w=4u l=32u b=0                       $ 2.1 kohm, holds the load devices just above Vdsat
 xmn_ca     mir    ncas   sink_a VSS    sg13_hv_nmos w=1280u l=4u  ng=64   $ wide for a low Vdsat, long for gain
 xmn_cb     first  ncas   sink_b VSS    sg13_hv_nmos w=1280u l=4u  ng=64   $ matches xmn_ca
-xmn_la     sink_a mir    VSS    VSS    sg13_hv_nmos w=640u  l=40u ng=32   $ Vov 0.35 V, low gm keeps the load noise near the pair's share
+xmn_la     sink_a mir    VSS    VSS    sg13_hv_nmos w=640u  l=40u ng=32   $ Vov 0.38 V at tt, low gm keeps the load noise small
 xmn_lb     sink_b mir    VSS    VSS    sg13_hv_nmos w=640u  l=40u ng=32   $ matches xmn_la
 
 * output stage
-* At ff and 125 C the first amplifier's output device carries under 70 uA and
-* its gate sets the floor of the cascoded load. The device is kept narrow to
-* raise that gate level, and wide enough to stay saturated at 580 uA with OUT
-* at 0.5 V in the second amplifier.
+* With a plain 10 uA bias at ff and 125 C, the first amplifier's output device
+* carries under 70 uA and its gate sets the floor of the cascoded load. The
+* device is kept narrow to raise that gate level, and wide enough to stay
+* saturated near 0.6 mA with OUT at 0.5 V in the second amplifier.
 xmn_out    OUT    first  VSS    VSS    sg13_hv_nmos w=60u   l=1u  ng=6    $ gate 0.63 V at 67 uA, ff and 125 C
 
 * Miller compensation
