@@ -33,25 +33,25 @@ the schematic).
 ==== ============== ============== ============== ============== ============== ==============
 Code R1 nonlin (C)  R1 error (C)   R1 VO 0 C (V)  R2 nonlin (C)  R2 error (C)   R2 VO 0 C (V)
 ==== ============== ============== ============== ============== ============== ==============
-0    0.0682         1.516          0.5125         0.2241         1.194          0.5028
-1    0.0594         1.414          0.5117         0.2065         1.138          0.5027
-2    0.0506         1.324          0.5111         0.1890         1.095          0.5026
-3    0.0420         1.246          0.5107         0.1717         1.065          0.5026
-4    0.0335         1.181          0.5103         0.1547         1.048          0.5027
-5    0.0253         1.129          0.5101         0.1381         1.043          0.5028
-6    0.0176         1.089          0.5101         0.1218         1.051          0.5029
-7    0.0107         1.062          0.5101         0.1062         1.073          0.5032
-8    0.0113         1.048          0.5102         0.0911         1.107          0.5035
-9    0.0187         1.054          0.5105         0.0769         1.154          0.5039
-10   0.0268         1.096          0.5110         0.0636         1.215          0.5043
-11   0.0353         1.150          0.5115         0.0514         1.288          0.5048
-12   0.0439         1.217          0.5122         0.0404         1.375          0.5053
-13   0.0527         1.297          0.5130         0.0514         1.474          0.5060
-14   0.0616         1.389          0.5139         0.0669         1.587          0.5067
-15   0.0705         1.494          0.5149         0.0831         1.714          0.5074
+0    0.0499         1.698          0.5133         0.1255         1.510          0.5032
+1    0.0410         1.595          0.5126         0.1072         1.461          0.5031
+2    0.0322         1.506          0.5120         0.0890         1.425          0.5030
+3    0.0235         1.428          0.5115         0.0711         1.400          0.5030
+4    0.0150         1.363          0.5112         0.0535         1.389          0.5031
+5    0.0073         1.311          0.5110         0.0366         1.390          0.5032
+6    0.0082         1.272          0.5109         0.0212         1.404          0.5034
+7    0.0159         1.245          0.5109         0.0169         1.430          0.5036
+8    0.0244         1.230          0.5111         0.0320         1.469          0.5039
+9    0.0331         1.228          0.5114         0.0487         1.520          0.5043
+10   0.0420         1.239          0.5118         0.0663         1.585          0.5047
+11   0.0509         1.262          0.5123         0.0842         1.662          0.5052
+12   0.0599         1.300          0.5130         0.1024         1.751          0.5058
+13   0.0689         1.380          0.5138         0.1207         1.853          0.5064
+14   0.0780         1.472          0.5147         0.1391         1.968          0.5071
+15   0.0870         1.577          0.5158         0.1575         2.096          0.5078
 ==== ============== ============== ============== ============== ============== ==============
 
-Range 1 holds code 7 and range 2 holds code 12. Neither is an end code, so the trim span
+Range 1 holds code 5 and range 2 holds code 7. Neither is an end code, so the trim span
 covers the simulated curvature with room on both sides. VO at 0 C moves by less than
 5 mV across all 16 codes on either range, because each trim unit is switched between VBG
 and the VTAP tap and not left open.
@@ -64,4 +64,5 @@ range 2 before the best code, so one code step is well inside the 0.08 C and 0.2
 The fixed part of the bandgap weight was raised from 4.9 to 6.93 after the first search,
 in which both ranges wanted a code above 15 (``doc/failures.rst``, 4.1). The codes
 moved from 5 and 9 to 7 and 12 when the Brokaw core current was raised
-(``doc/failures.rst``, 5.4).
+(``doc/failures.rst``, 5.4), and to 5 and 7 when the instrumentation amplifier's first
+stage was cascoded, because its gain no longer falls when hot (``doc/failures.rst``, 8.1).
