@@ -284,3 +284,44 @@ schematic, at the corner named.
    ``model_agreement`` figure from 0.0027 to 0.0149 C and left one sample at 1.09 C, so it
    was not kept. The deck is unchanged, and ``doc/spread.rst`` lists the samples it leaves
    out. No sign-off row runs the model over mismatch.
+
+8 Instrumentation amplifier gain over temperature
+------------------------------------------------
+
+8.1 Closed-loop gain fell 0.20 % from 0 to 125 C
+   The first ``ia_amp`` drives Rf1 + Rg1 in parallel with Rg2, about 0.71 kohm, so its
+   common-source output stage gains about 3, and its closed-loop gain fell 0.20 % from 0
+   to 125 C at ff_cold (0.10 % at tt), most of it above 75 C. Range 2 read 0.144 C at
+   ff_cold without mismatch. The first stage was given a telescopic cascode on both sides
+   of the pair: 400/1 um PMOS cascodes under the pair with their gate taken from the tail
+   through a diode and an rppd divider, and a self-biased cascoded NMOS mirror (640/40 um
+   under 1280/4 um, 2.1 kohm shift). The output device went from 160 to 60 um, so its gate
+   stays above the floor of the cascoded load at ff and 125 C. No branch current was
+   added. ``model.ia_gain_change_pct`` fell to 0.0017 to 0.0018 % at the four corners
+   (``signoff sim ... model``, schematic). The Miller capacitor became five 74 x 74 um
+   plates (41 pF) with a 2.9 kohm nulling resistor.
+
+8.2 Miller plates on the resistor node lost mismatch samples
+   With the five plates' top electrodes on the node between the plates and the nulling
+   resistor, 16-sample runs of ``lin_r1`` and ``lin_r2`` at ss_hot and ss_cold lost three
+   samples ("Transient op failed, timestep too small", Newton at NaN at 0 C), where the
+   previous amplifier had converged in all 16. Each plate model puts its 55 mohm inner
+   node on its first terminal, so five such nodes sat on a node of the first stage's
+   Miller path. One plate of the same value converged in the failing deck, and so did
+   five plates with their top electrodes on OUT and the resistor moved between the
+   first-stage output and the plates. That wiring was kept, and all 16 samples of both
+   testbenches then converged at every corner, with margins within 0.1 deg.
+
+8.3 Range 2 over 0.08 C with the held code
+   With code 12 held from the old amplifier, ``lin_r2`` read 0.086 to 0.102 C at the four
+   corners, because the code had been chosen to cancel part of the old amplifier's gain
+   fall. ``make trim`` moved the held codes to 5 (range 1) and 7 (range 2).
+
+8.4 Loop gain at ff and 125 C below 90 dB
+   ``stab_ia`` gives the first amplifier a low-frequency loop gain of 78.6 dB at ff_cold and
+   125 C, about 80.6 dB of open-loop gain against 90 dB planned. The testbench biases the
+   cell from ideal 10 uA sinks, so the output device carries only 67 uA into 0.71 kohm and
+   its stage gains about 0.45, while the first stage gives about 87 dB. The on-chip
+   reference gives 15 uA there, and a hand run with that bias gave 95.3 dB. Wider and
+   longer NMOS cascodes with a 50 um output device reached only 83.2 dB at 10 uA in a hand
+   run, and were not kept. The gain change of 8.1, which the 90 dB was to secure, is met.
