@@ -216,6 +216,21 @@ def sim_line(line):
     return match["bench"], match["corner"], at, {item["name"]: float(item["value"]) for item in items}
 
 
+HELD_CODE = re.compile(r"\bcode_r(\d)\s*=\s*(\d+)")
+
+
+def held_codes(path):
+    """Held curvature code of each range, {1: code, 2: code}, from the codes deck."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as stream:
+        found = HELD_CODE.findall(stream.read())
+    codes = {int(range_): int(code) for range_, code in found}
+    if len(found) != 2 or sorted(codes) != [1, 2] or not all(0 <= code <= 15 for code in codes.values()):
+        raise MeasureError(f"{path}: needs one code_r1 and one code_r2, each 0 to 15")
+    return codes
+
+
 # ------------------------------------------------------------------------------
 # Printing
 # ------------------------------------------------------------------------------

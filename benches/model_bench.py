@@ -171,7 +171,7 @@ def transistors(folder):
 # Bench
 # ------------------------------------------------------------------------------
 
-HELD = {1: 7, 2: 12}
+HELD = measure.held_codes(os.path.join(ROOT, "benches", "codes.sp"))
 CODES = range(16)
 
 

@@ -18,6 +18,7 @@ import sys
 import textwrap
 
 import crossings
+import measure
 import trim
 from crossings import FIGURES, LIMITS, PROJECT, limit_text, number, rst
 from measure import MeasureError
@@ -31,7 +32,6 @@ SETS = [f"{bench}.{where}" for where in CORNERS for bench in SAMPLED[where]]
 CODES = "benches/codes.sp"
 REASON = "mismatch records of make sweep, outside sign-off"
 SEED = re.compile(r"(?im)^\.option\b.*\bseed=(\d+)")
-HELD = re.compile(r"\bcode_r(\d)\s*=\s*(\d+)")
 
 
 def columns(bench):
@@ -273,13 +273,7 @@ def sample_list(numbers, shown=10):
 # ------------------------------------------------------------------------------
 
 def held_codes(path=CODES):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as stream:
-        codes = {f"lin_r{index}": int(code) for index, code in HELD.findall(stream.read())}
-    if sorted(codes) != BENCHES:
-        raise MeasureError(f"{path}: no code_r1 and code_r2")
-    return codes
+    return {f"lin_r{range_}": code for range_, code in measure.held_codes(path).items()}
 
 
 def search(folder, bench):

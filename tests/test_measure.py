@@ -245,3 +245,34 @@ def test_sim_line_gives_no_figures_for_an_error_and_none_for_other_lines():
 def test_sim_line_with_a_garbled_figure_fails():
     with pytest.raises(measure.MeasureError):
         measure.sim_line("lin_r1 tt: nonlin_c=0.01, error_c=1.0x")
+
+
+# ------------------------------------------------------------------------------
+# Held codes
+# ------------------------------------------------------------------------------
+
+def test_held_codes_follow_the_codes_deck(tmp_path):
+    deck = tmp_path / "codes.sp"
+    deck.write_text(".param code_r1=5 code_r2=12\n")
+    assert measure.held_codes(str(deck)) == {1: 5, 2: 12}
+    deck.write_text(".param code_r2=3\n.param code_r1=14\n")
+    assert measure.held_codes(str(deck)) == {1: 14, 2: 3}
+
+
+def test_held_codes_of_the_project_are_in_the_span():
+    codes = measure.held_codes(os.path.join(os.path.dirname(__file__), "..", "benches", "codes.sp"))
+    assert sorted(codes) == [1, 2]
+
+
+@pytest.mark.parametrize("text", ["", ".param code_r1=5\n", ".param code_r1=5 code_r2=16\n",
+                                  ".param code_r1=5 code_r2=7 code_r2=8\n"])
+def test_held_codes_garbled_fail(tmp_path, text):
+    deck = tmp_path / "codes.sp"
+    deck.write_text(text)
+    with pytest.raises(measure.MeasureError):
+        measure.held_codes(str(deck))
+
+
+def test_held_codes_missing_deck_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.held_codes(str(tmp_path / "codes.sp"))

@@ -262,6 +262,7 @@ def test_flatten_keeps_netlist_cells_out(tmp_path):
 
 def test_code_table_marks_the_held_code(monkeypatch):
     # code 3 carries the bow exactly, code 9 none of it; held codes are 7 and 12
+    monkeypatch.setattr(model_bench, "HELD", {1: 7, 2: 12})
     codes = {code: summer_weights(1.0 if code == 3 else 0.0) for code in model_bench.CODES}
     models = {"tt": ideal(parabola(BOW), codes), "ff_cold": ideal(constant(1.2), codes)}
     monkeypatch.setattr(model_bench, "build", lambda folder: models[os.path.basename(folder)])
