@@ -242,8 +242,8 @@ def run_file(folder, bench, corner, name):
 def curve(folder, number, corner):
     """Temperature and VO of one linearity run."""
     path = run_file(folder, f"lin_r{number}", corner, f"lin_r{number}.txt")
-    temperature, (output, *_) = measure.real_vectors(path, measure.read_table(path).shape[0] // 2)
-    measure.increasing(temperature, path)
+    temperature, vectors = measure.real_vectors(path, measure.read_table(path).shape[0] // 2)
+    temperature, (output, *_) = measure.rising(temperature, vectors, path)
     return temperature, output
 
 

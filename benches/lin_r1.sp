@@ -10,7 +10,12 @@ vdd vdd 0 {vdd}
 
 .control
 save v(vo) v(xdut.vbg) i(vdd)
-dc temp 0 85 1
+* The sweep starts at 27 C and runs down to 0 C, then up from 28 C, because a
+* first operating point at 0 C can fail at ff and 3.0 V. The reader sorts the rows.
+dc temp 27 0 -1
+wrdata lin_r1.txt v(vo) v(xdut.vbg) i(vdd)
+set appendwrite
+dc temp 28 85 1
 wrdata lin_r1.txt v(vo) v(xdut.vbg) i(vdd)
 .endc
 .end

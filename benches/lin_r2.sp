@@ -9,7 +9,12 @@
 vdd vdd 0 {vdd}
 
 .control
-dc temp 0 125 1
+* The sweep starts at 27 C and runs down to 0 C, then up from 28 C, because a
+* first operating point at 0 C can fail at ff and 3.0 V. The reader sorts the rows.
+dc temp 27 0 -1
+wrdata lin_r2.txt v(vo) v(xdut.vbg) i(vdd) v(xdut.xbg.c1) v(xdut.xbg.ve) v(xdut.xbg.c2) v(xdut.xbg.e2)
+set appendwrite
+dc temp 28 125 1
 wrdata lin_r2.txt v(vo) v(xdut.vbg) i(vdd) v(xdut.xbg.c1) v(xdut.xbg.ve) v(xdut.xbg.c2) v(xdut.xbg.e2)
 .endc
 .end

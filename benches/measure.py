@@ -70,6 +70,14 @@ def increasing(scale, what):
         raise MeasureError(f"{what}: the scale does not increase")
 
 
+def rising(scale, vectors, what):
+    """Scale and vectors sorted by the scale, for a sweep written in parts; a repeated point fails."""
+    order = numpy.argsort(scale, kind="stable")
+    scale = numpy.asarray(scale)[order]
+    increasing(scale, what)
+    return scale, [numpy.asarray(vector)[order] for vector in vectors]
+
+
 # ------------------------------------------------------------------------------
 # Loop gain and phase margin
 # ------------------------------------------------------------------------------

@@ -102,8 +102,7 @@ def stepped(path, count, steps):
 def swept(path, count):
     """A temperature sweep: the temperature and count vectors."""
     temperature, vectors = measure.real_vectors(path, count)
-    measure.increasing(temperature, f"{path} temperature")
-    return temperature, vectors
+    return measure.rising(temperature, vectors, f"{path} temperature")
 
 
 def spectrum(path):

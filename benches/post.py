@@ -56,7 +56,8 @@ def vce_max(pairs):
 
 def lin(number):
     """DC temperature sweep: T, VO, VBG, supply current, then collector and emitter pairs."""
-    temperature, (output, vbg, idd, *pairs) = vectors(f"lin_r{number}.txt", 3)
+    temperature, swept = vectors(f"lin_r{number}.txt", 3)
+    temperature, (output, vbg, idd, *pairs) = measure.rising(temperature, swept, f"lin_r{number}.txt temperature")
     idd = -idd
     check_working(vbg, idd)
     figures = {"nonlin_c": measure.endpoint_nonlinearity(temperature, output),

@@ -276,3 +276,25 @@ def test_held_codes_garbled_fail(tmp_path, text):
 def test_held_codes_missing_deck_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.held_codes(str(tmp_path / "codes.sp"))
+
+
+# ------------------------------------------------------------------------------
+# Sweeps written in parts
+# ------------------------------------------------------------------------------
+
+def test_rising_sorts_a_sweep_written_down_then_up():
+    scale, (first, second) = measure.rising([2.0, 1.0, 0.0, 3.0, 4.0], [[20, 10, 0, 30, 40], [-2, -1, 0, -3, -4]], "t")
+    assert list(scale) == [0, 1, 2, 3, 4]
+    assert list(first) == [0, 10, 20, 30, 40]
+    assert list(second) == [0, -1, -2, -3, -4]
+
+
+def test_rising_keeps_a_rising_sweep():
+    scale, (vector,) = measure.rising([0.0, 1.0, 2.0], [[5.0, 7.0, 6.0]], "t")
+    assert list(scale) == [0, 1, 2] and list(vector) == [5, 7, 6]
+
+
+@pytest.mark.parametrize("scale", [[1.0, 0.0, 1.0], [0.0], []])
+def test_rising_repeated_or_short_sweep_fails(scale):
+    with pytest.raises(measure.MeasureError):
+        measure.rising(scale, [[0.0] * len(scale)], "t")

@@ -146,10 +146,17 @@ def test_swept_reads_a_sweep():
 
 
 @pytest.mark.parametrize("name", ["model_absent.txt", "model_swept_text.txt", "model_swept_flat.txt",
-                                  "model_swept_back.txt"])
+                                  "model_swept_repeat.txt"])
 def test_garbled_sweep_fails(name):
     with pytest.raises(MeasureError):
         model_bench.swept(case(name), 2)
+
+
+def test_sweep_written_in_parts_is_sorted():
+    temperature, (first, second) = model_bench.swept(case("model_swept_back.txt"), 2)
+    assert list(temperature) == [0.0, 5.0, 10.0]
+    assert list(first) == [1.05, 1.07, 1.06]
+    assert list(second) == [0.5, 0.6, 0.55]
 
 
 def test_stepped_groups_steps_by_temperature():
