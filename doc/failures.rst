@@ -325,3 +325,18 @@ schematic, at the corner named.
    reference gives 15 uA there, and a hand run with that bias gave 95.3 dB. Wider and
    longer NMOS cascodes with a 50 um output device reached only 83.2 dB at 10 uA in a hand
    run, and were not kept. The gain change of 8.1, which the 90 dB was to secure, is met.
+
+8.5 No operating point at ff and 3.0 V with the cascoded amplifier
+   With the new amplifier, ``lin_r2`` at the crossing ff_3v0 (``make crossings``) and
+   ``sense`` at ff_cold (``make datasheet``) found no operating point at 0 C ("Transient op
+   failed, timestep too small"), after gmin and source stepping had failed. The same run at
+   3.3 V on range 1 failed too, while 3.6 V passed, and a first 200-sample ``make sweep``
+   lost three samples at tt and one at ff_cold the same way. In hand runs of the failing
+   ``sense`` deck, ``.nodeset`` of the amplifiers' inner nodes, of the Brokaw cell's, of the
+   bias block's or of the summer's alone did not help, and neither did ``gminsteps``,
+   ``srcsteps`` or ``noopiter``. A ``.nodeset`` of every net from an operating point of the
+   same corner converged, but one from tt did not. A first operating point at 27 C
+   converged in 9 s, and a sweep from there down to 0 C reached the 0 C point. The
+   testbenches were mended, not the design: ``lin_r1``, ``lin_r2`` and ``sense`` now start
+   at 27 C and sweep outward, and the readers sort the rows by temperature. ``lin_r2`` at tt
+   moved by 0.00006 C, and at ff_3v0 it now converges.
