@@ -226,3 +226,72 @@ extraction, unless another command is named.
        part holds LU.b and whose back-end part holds the wide-line spacing rules, and the
        project writes no second checker of a check that signoff makes.
      - ``signoff/pending`` read; the drawn cell's DRC passes that deck.
+
+4 Review of the amplifier's gain over temperature
+-------------------------------------------------
+
+A third reading, of the instrumentation amplifier's load, of the mismatch rows at every
+corner and of the next drawn cells, raised the cases below. Figures are schematic, with the
+Brokaw cell as its schematic devices and its extracted wiring capacitance, from ``signoff
+run signoff/paula.toml`` at the held codes 5 and 7, unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 22
+     - The first amplifier drives Rf1 + Rg1 in parallel with Rg2, about 0.71 kohm, and
+       sources 175 to 260 uA, so its output stage gains about 3. Its closed-loop gain fell
+       0.20 % from 0 to 125 C at ff_cold, and the locked corners never ran ff hot.
+     - serious
+     - Telescopic cascode on both sides of the first stage, with no added branch current
+       (``doc/failures.rst``, 8.1 to 8.4). Own rows ``ia_gain_change`` (model, every
+       corner), ``pm_ia_first_ends`` and ``pm_ia_second_ends`` (``stab_ia`` at 0 and
+       125 C, printing each amplifier's low-frequency loop gain).
+     - ``ia_gain_change`` 0.0018 % at most against 0.01 %. ``pm_ia_first_ends`` 62.7 deg
+       at ff_cold and 125 C, with a loop gain of 78.6 dB there, 89.9 dB at tt. CROSSINGS
+   * - 23
+     - Rounding the summer's resistors to whole units moves the pedestal, which the trim
+       cannot move back (16 of the third review).
+     - serious
+     - Not built yet. It belongs to the drawn summer: round first, solve the VS divider and
+       the tail of R_X2 again from the rounded values, and search the codes again.
+     - Closed by the step that draws ``curvature``, with ``lin_r1`` and ``lin_r2`` on the
+       rounded schematic at all four corners.
+   * - 24
+     - Wiring resistance in the ``ia`` network, which capacitance-only extraction cannot
+       see. One ohm in series with Rg2 changes G by about 0.04 % over 0 to 125 C (17 of the
+       third review).
+     - serious
+     - Not built yet. It belongs to the drawn amplifier: branch metal in the ratio of the
+       units, Kelvin connections at N1 and N2, each branch's unbalanced resistance under
+       0.3 ohm from the drawn geometry.
+     - Closed by the step that draws ``ia``, with the figures in ``layout/README.rst`` and
+       one ``lin_r2`` run with them added to a copy of the network.
+   * - 25
+     - MIM.g allows 5625 um² in one cap_cmim, and each plate adds an inner node behind
+       55 mohm, which stopped Newton when two or more sat on a first-stage output (18 of
+       the third review).
+     - serious
+     - Every capacitor over the limit is split into plates with its top electrodes on the
+       low-impedance node: ``ia_amp`` five 74 x 74 um plates facing OUT, ``exc_cascode``
+       three facing RTDP, ``exc_amp`` two facing VDD, ``sum_amp`` two facing the zero
+       resistor. ``ia`` brings its amplifier outputs out as pins, joined to V1 and VIA one
+       level up, and ``stab_ia`` probes between them.
+     - The whole run converges at every corner and every sample. Three tt samples of the
+       linearity testbenches (``lin_r1`` 7 and 16, ``lin_r2`` 1) reached their operating
+       point through the transient fallback of ngspice, with figures inside the spread of
+       the others. ``stab_ia`` on the cell's pins agrees with the former leaf-cell bench
+       within 0.002 deg and 0.001 dB at the four corners, and the split capacitors move
+       ``stab_exc`` and ``stab_sum`` by under 0.002 deg (``signoff sim``, before and after).
+   * - 26
+     - The range-2 budget summed to 0.17 C on guessed terms, and closed only if the
+       mismatch term fell with the amplifier fix (19 of the third review).
+     - minor
+     - Gain-change target 0.01 %, and the measured terms are entered.
+     - SWEEP

@@ -330,8 +330,9 @@ schematic, at the corner named.
    With the new amplifier, ``lin_r2`` at the crossing ff_3v0 (``make crossings``) and
    ``sense`` at ff_cold (``make datasheet``) found no operating point at 0 C ("Transient op
    failed, timestep too small"), after gmin and source stepping had failed. The same run at
-   3.3 V on range 1 failed too, while 3.6 V passed, and a first 200-sample ``make sweep``
-   lost three samples at tt and one at ff_cold the same way. In hand runs of the failing
+   3.3 V on range 1 failed too, while 3.6 V passed. A first 200-sample ``make sweep`` lost
+   three samples at tt the same way, and on range 2 at ff_cold one sample settled with
+   VBG at 0.996 to 1.012 V, under the 1.0 V that the readers take as a working cell. In hand runs of the failing
    ``sense`` deck, ``.nodeset`` of the amplifiers' inner nodes, of the Brokaw cell's, of the
    bias block's or of the summer's alone did not help, and neither did ``gminsteps``,
    ``srcsteps`` or ``noopiter``. A ``.nodeset`` of every net from an operating point of the
