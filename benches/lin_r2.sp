@@ -9,12 +9,13 @@
 vdd vdd 0 {vdd}
 
 .control
-* The sweep starts at 27 C and runs down to 0 C, then up from 28 C, because a
-* first operating point at 0 C can fail at ff and 3.0 V. The reader sorts the rows.
+* The sweep runs from 27 C down to 0 C and again from 27 C up, because a first
+* operating point at 0 C can fail at ff and 3.0 V, and one at 28 C failed with
+* wcs resistors. The reader sorts the rows and keeps the 27 C point once.
 dc temp 27 0 -1
 wrdata lin_r2.txt v(vo) v(xdut.vbg) i(vdd) v(xdut.xbg.c1) v(xdut.xbg.ve) v(xdut.xbg.c2) v(xdut.xbg.e2)
 set appendwrite
-dc temp 28 125 1
+dc temp 27 125 1
 wrdata lin_r2.txt v(vo) v(xdut.vbg) i(vdd) v(xdut.xbg.c1) v(xdut.xbg.ve) v(xdut.xbg.c2) v(xdut.xbg.e2)
 .endc
 .end

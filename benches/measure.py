@@ -71,11 +71,21 @@ def increasing(scale, what):
 
 
 def rising(scale, vectors, what):
-    """Scale and vectors sorted by the scale, for a sweep written in parts; a repeated point fails."""
+    """Scale and vectors sorted by the scale, for a sweep written in parts.
+
+    A point written twice is kept once if every vector has the same value there, and fails otherwise."""
     order = numpy.argsort(scale, kind="stable")
-    scale = numpy.asarray(scale)[order]
+    scale = numpy.asarray(scale, dtype=float)[order]
+    vectors = [numpy.asarray(vector, dtype=float)[order] for vector in vectors]
+    repeated = numpy.flatnonzero(numpy.diff(scale) == 0) + 1
+    for index in repeated:
+        if any(vector[index] != vector[index - 1] for vector in vectors):
+            raise MeasureError(f"{what}: the point at {scale[index]:g} is written twice with different values")
+    keep = numpy.ones(len(scale), dtype=bool)
+    keep[repeated] = False
+    scale = scale[keep]
     increasing(scale, what)
-    return scale, [numpy.asarray(vector)[order] for vector in vectors]
+    return scale, [vector[keep] for vector in vectors]
 
 
 # ------------------------------------------------------------------------------

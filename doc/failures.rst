@@ -340,4 +340,7 @@ schematic, at the corner named.
    converged in 9 s, and a sweep from there down to 0 C reached the 0 C point. The
    testbenches were mended, not the design: ``lin_r1``, ``lin_r2`` and ``sense`` now start
    at 27 C and sweep outward, and the readers sort the rows by temperature. ``lin_r2`` at tt
-   moved by 0.00006 C, and at ff_3v0 it now converges.
+   moved by 0.00006 C, and at ff_3v0 it now converges. A first version started the upward
+   sweep afresh at 28 C, which failed for ``lin_r2`` with wcs resistors at tt (``make
+   crossings``, part res_wcs). Both sweeps now start at 27 C, where the same operating point
+   is found twice, and the readers keep that point once and fail if its two values differ.

@@ -294,7 +294,12 @@ def test_rising_keeps_a_rising_sweep():
     assert list(scale) == [0, 1, 2] and list(vector) == [5, 7, 6]
 
 
-@pytest.mark.parametrize("scale", [[1.0, 0.0, 1.0], [0.0], []])
-def test_rising_repeated_or_short_sweep_fails(scale):
+def test_rising_keeps_a_point_written_twice_once():
+    scale, (vector,) = measure.rising([1.0, 0.0, 1.0, 2.0], [[5.0, 4.0, 5.0, 6.0]], "t")
+    assert list(scale) == [0, 1, 2] and list(vector) == [4, 5, 6]
+
+
+@pytest.mark.parametrize("scale, vector", [([1.0, 0.0, 1.0], [5.0, 4.0, 5.5]), ([0.0], [1.0]), ([], [])])
+def test_rising_two_values_at_a_point_or_short_sweep_fails(scale, vector):
     with pytest.raises(measure.MeasureError):
-        measure.rising(scale, [[0.0] * len(scale)], "t")
+        measure.rising(scale, [vector], "t")

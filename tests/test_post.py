@@ -49,9 +49,20 @@ def test_linearity_of_a_sweep_from_27_c_down_then_up(folder):
     assert figures["vo_0c_v"] == pytest.approx(0.503)
 
 
-def test_linearity_with_a_repeated_temperature_fails(folder):
+def test_linearity_with_a_temperature_written_twice_keeps_it_once(folder):
     temperature = numpy.concatenate([numpy.arange(27.0, -1.0, -1.0), numpy.arange(27.0, 86.0)])
-    output = 0.503 + 0.010 * temperature
+    bow = 1e-4 * temperature * (85 - temperature) / (42.5 * 42.5)
+    output = 0.503 + 0.010 * temperature + bow
+    write(folder, "lin_r1.txt", temperature, output, numpy.full_like(temperature, 1.045),
+          numpy.full_like(temperature, -3.0e-3))
+    figures = post.lin(1)
+    assert figures["nonlin_c"] == pytest.approx(0.01, rel=0.02)
+    assert figures["vo_0c_v"] == pytest.approx(0.503)
+
+
+def test_linearity_with_two_values_at_one_temperature_fails(folder):
+    temperature = numpy.concatenate([numpy.arange(27.0, -1.0, -1.0), numpy.arange(27.0, 86.0)])
+    output = 0.503 + 0.010 * temperature + 1e-6 * numpy.arange(len(temperature))
     write(folder, "lin_r1.txt", temperature, output, numpy.full_like(temperature, 1.045),
           numpy.full_like(temperature, -3.0e-3))
     with pytest.raises(MeasureError):
