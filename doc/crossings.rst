@@ -33,7 +33,7 @@ The crossing corners are listed in Table 1.
    ============= === === === === ======= =====
 
 Every figure in this document comes from schematic simulation with estimated wire loads, at
-the held curvature codes 7 (range 1) and 12 (range 2). The generated configuration lists
+the held curvature codes 5 (range 1) and 7 (range 2). The generated configuration lists
 the Brokaw cell as its schematic, without the drawn cell's wiring capacitance, and the
 tables are from a run of ``make crossings`` and ``make mismatch_ff`` on the circuit as it
 now stands.
@@ -83,19 +83,19 @@ verdict at every corner.
    ================ ======================= ======== ====== ======================= ==================================================================
    Row              Figure                  Limit    Worst  Where                   Status
    ================ ======================= ======== ====== ======================= ==================================================================
-   r1_nonlinearity  lin_r1.nonlin_c         ≤ 0.08 C 0.0377 ff_3v0_cold             met
-   r2_nonlinearity  lin_r2.nonlin_c         ≤ 0.2 C  0.1820 ss_rcbcs_cold           met
-   function_r1      lin_r1.error_c          ≤ 8 C    14.71  ss_rcbcs_cold           missed at ss_rcbcs_cold, ss_rcbcs_hot, ff_rcwcs_cold, ff_rcwcs_hot
-   function_r2      lin_r2.error_c          ≤ 8 C    19.10  ss_rcbcs_cold           missed at ss_rcbcs_cold, ss_rcbcs_hot, ff_rcwcs_cold, ff_rcwcs_hot
-   startup_time     startup.vo_us           ≤ 200 us 7.798  ss_rcbcs_cold tramp=10u met
-   startup_state    startup.error_c         ≤ 8 C    16.71  ss_rcbcs_hot tramp=10u  missed at ss_rcbcs_cold, ss_rcbcs_hot, ff_rcwcs_cold, ff_rcwcs_hot
-   vce_startup      startup.vce_max_v       ≤ 1.2 V  0.8151 ss_rcbcs_cold tramp=10u met
+   r1_nonlinearity  lin_r1.nonlin_c         ≤ 0.08 C 0.0227 ss_rcbcs_cold           met
+   r2_nonlinearity  lin_r2.nonlin_c         ≤ 0.2 C  0.1523 ss_rcbcs_cold           met
+   function_r1      lin_r1.error_c          ≤ 8 C    13.48  ss_rcbcs_cold           missed at ss_rcbcs_cold, ss_rcbcs_hot, ff_rcwcs_cold, ff_rcwcs_hot
+   function_r2      lin_r2.error_c          ≤ 8 C    16.33  ss_rcbcs_cold           missed at ss_rcbcs_cold, ss_rcbcs_hot, ff_rcwcs_cold, ff_rcwcs_hot
+   startup_time     startup.vo_us           ≤ 200 us 7.839  ss_rcbcs_cold tramp=10u met
+   startup_state    startup.error_c         ≤ 8 C    15.21  ss_rcbcs_hot tramp=10u  missed at ss_rcbcs_cold, ss_rcbcs_hot, ff_rcwcs_cold, ff_rcwcs_hot
+   vce_startup      startup.vce_max_v       ≤ 1.2 V  0.8150 ss_rcbcs_cold tramp=10u met
    vce_sweep        lin_r2.vce_max_v        ≤ 1.2 V  0.8107 ss_rcbcs_cold           met
-   pm_excitation    stab_exc.pm_loop_deg    ≥ 45 deg 83.69  ff_3v0_cold             met
+   pm_excitation    stab_exc.pm_loop_deg    ≥ 45 deg 84.09  ff_3v0_cold             met
    pm_cascode       stab_exc.pm_booster_deg ≥ 45 deg 88.93  ff_3v0_cold             met
-   pm_ia_first      stab_ia.pm_a1_deg       ≥ 45 deg 55.06  ff_3v0_hot              met
-   pm_ia_second     stab_ia.pm_a2_deg       ≥ 45 deg 87.58  ff_3v0_cold             met
-   pm_bandgap       stab_bg.pm_deg          ≥ 45 deg 60.22  ff_3v0_cold             met
+   pm_ia_first      stab_ia.pm_a1_deg       ≥ 45 deg 62.81  ff_3v0_hot              met
+   pm_ia_second     stab_ia.pm_a2_deg       ≥ 45 deg 89.48  ff_3v0_cold             met
+   pm_bandgap       stab_bg.pm_deg          ≥ 45 deg 60.41  ff_3v0_cold             met
    pm_curvature_r1  stab_sum.pm_r1_deg      ≥ 45 deg 62.12  ff_3v0_cold             met
    pm_curvature_r2  stab_sum.pm_r2_deg      ≥ 45 deg 56.48  ff_3v0_hot              met
    vce_brokaw_alone bg_temp.vce_max_v       ≤ 1.2 V  0.8107 ss_rcbcs_cold           met
@@ -109,53 +109,55 @@ gives the cause and a fix.
 ~~~~~~~~~~~~~~~~~~
 
 The phase margins of the four feedback loops are given in Tables 3 to 6. Every loop keeps
-at least 55 deg against the 45 deg limit. The first amplifier of the instrumentation
-amplifier has the least margin at ff with 3.0 V, and the margins of the Brokaw loop and of the
-summer are least at ff_3v0 too.
+at least 56 deg against the 45 deg limit. The first amplifier of the instrumentation
+amplifier has the least margin at ff with 3.0 V and 125 C (62.8 deg), where its
+low-frequency loop gain is also least (78.3 dB), and the margins of the Brokaw loop and of
+the summer are least at ff_3v0 too. The hot runs at ff_3v0 and ss_rcbcs are the two cases of
+the amplifier's gain when hot that the locked corners do not hold.
 
 .. table:: Table 3. Excitation and booster loops (``make crossings``, ``signoff sim build/crossings/crossings.toml stab_exc --corner CORNER --samples 0``)
 
    ============= ====================== ========================= ====
    Corner        pm_loop_deg (≥ 45 deg) pm_booster_deg (≥ 45 deg) Rows
    ============= ====================== ========================= ====
-   ss_3v6_cold   84.30                  89.18                     met
-   ss_3v6_hot    85.66                  89.21                     met
-   ff_3v0_cold   83.69                  88.93                     met
-   ff_3v0_hot    85.31                  88.96                     met
-   ss_rcbcs_cold 84.08                  89.05                     met
-   ss_rcbcs_hot  85.51                  89.09                     met
-   ff_rcwcs_cold 83.94                  89.11                     met
-   ff_rcwcs_hot  85.49                  89.14                     met
+   ss_3v6_cold   84.66                  89.19                     met
+   ss_3v6_hot    85.94                  89.21                     met
+   ff_3v0_cold   84.09                  88.93                     met
+   ff_3v0_hot    85.75                  88.96                     met
+   ss_rcbcs_cold 84.48                  89.05                     met
+   ss_rcbcs_hot  85.90                  89.09                     met
+   ff_rcwcs_cold 84.33                  89.12                     met
+   ff_rcwcs_hot  85.80                  89.14                     met
    ============= ====================== ========================= ====
 
 .. table:: Table 4. Instrumentation amplifier loops (``make crossings``, ``signoff sim build/crossings/crossings.toml stab_ia --corner CORNER --samples 0``)
 
-   ============= ==================== ==================== ====
-   Corner        pm_a1_deg (≥ 45 deg) pm_a2_deg (≥ 45 deg) Rows
-   ============= ==================== ==================== ====
-   ss_3v6_cold   72.96                93.10                met
-   ss_3v6_hot    69.33                93.18                met
-   ff_3v0_cold   57.57                87.58                met
-   ff_3v0_hot    55.06                96.67                met
-   ss_rcbcs_cold 59.09                88.06                met
-   ss_rcbcs_hot  56.21                96.87                met
-   ff_rcwcs_cold 71.63                92.75                met
-   ff_rcwcs_hot  68.31                92.89                met
-   ============= ==================== ==================== ====
+   ============= ==================== ========== ==================== ========== ====
+   Corner        pm_a1_deg (≥ 45 deg) a1_gain_db pm_a2_deg (≥ 45 deg) a2_gain_db Rows
+   ============= ==================== ========== ==================== ========== ====
+   ss_3v6_cold   81.49                109.1      93.27                114.5      met
+   ss_3v6_hot    75.13                95.62      93.10                103.3      met
+   ff_3v0_cold   66.89                103.1      89.48                112.2      met
+   ff_3v0_hot    62.81                78.25      96.77                100.6      met
+   ss_rcbcs_cold 67.92                102.7      89.82                111.4      met
+   ss_rcbcs_hot  64.19                84.75      98.95                99.48      met
+   ff_rcwcs_cold 80.64                109.4      93.08                115.1      met
+   ff_rcwcs_hot  74.53                92.47      92.93                104.5      met
+   ============= ==================== ========== ==================== ========== ====
 
 .. table:: Table 5. Brokaw loop (``make crossings``, ``signoff sim build/crossings/crossings.toml stab_bg --corner CORNER --samples 0``)
 
    ============= ======== ================= ====
    Corner        vbg_op_v pm_deg (≥ 45 deg) Rows
    ============= ======== ================= ====
-   ss_3v6_cold   1.0534   71.46             met
-   ss_3v6_hot    1.0571   71.83             met
-   ff_3v0_cold   1.0426   60.22             met
-   ff_3v0_hot    1.0421   60.54             met
-   ss_rcbcs_cold 1.0604   62.78             met
-   ss_rcbcs_hot  1.0675   61.68             met
-   ff_rcwcs_cold 1.0366   69.30             met
-   ff_rcwcs_hot  1.0330   70.13             met
+   ss_3v6_cold   1.0534   71.63             met
+   ss_3v6_hot    1.0571   72.00             met
+   ff_3v0_cold   1.0426   60.41             met
+   ff_3v0_hot    1.0421   60.75             met
+   ss_rcbcs_cold 1.0604   62.98             met
+   ss_rcbcs_hot  1.0675   61.89             met
+   ff_rcwcs_cold 1.0366   69.46             met
+   ff_rcwcs_hot  1.0330   70.30             met
    ============= ======== ================= ====
 
 .. table:: Table 6. Curvature summer on both ranges, 10 pF load (``make crossings``, ``signoff sim build/crossings/crossings.toml stab_sum --corner CORNER --samples 0``)
@@ -168,7 +170,7 @@ summer are least at ff_3v0 too.
    ff_3v0_cold   62.12                56.94                met
    ff_3v0_hot    62.74                56.48                met
    ss_rcbcs_cold 63.60                58.17                met
-   ss_rcbcs_hot  64.10                57.61                met
+   ss_rcbcs_hot  64.11                57.62                met
    ff_rcwcs_cold 69.37                64.61                met
    ff_rcwcs_hot  69.84                64.20                met
    ============= ==================== ==================== ====
@@ -207,45 +209,45 @@ of VO once started misses 8 C at ss_rcbcs and ff_rcwcs (section 4).
    ============= ===== ================ =============== =================== ====================
    Corner        tramp vo_us (≤ 200 us) error_c (≤ 8 C) vce_max_v (≤ 1.2 V) Rows
    ============= ===== ================ =============== =================== ====================
-   ss_3v6_cold   10u   5.837            4.195           0.8080              met
-   ss_3v6_cold   1m    1.556            4.195           0.8012              met
-   ss_3v6_hot    10u   5.826            6.417           0.6655              met
-   ss_3v6_hot    1m    1.543            6.417           0.6612              met
-   ff_3v0_cold   10u   5.549            4.667           0.8065              met
-   ff_3v0_cold   1m    0.9295           4.667           0.7945              met
-   ff_3v0_hot    10u   4.905            5.733           0.6452              met
-   ff_3v0_hot    1m    1.014            5.733           0.6437              met
-   ss_rcbcs_cold 10u   7.798            11.21           0.8151              missed startup_state
-   ss_rcbcs_cold 1m    1.037            11.21           0.8107              missed startup_state
-   ss_rcbcs_hot  10u   6.209            16.71           0.6618              missed startup_state
-   ss_rcbcs_hot  1m    1.011            16.71           0.6613              missed startup_state
-   ff_rcwcs_cold 10u   5.101            10.82           0.7948              missed startup_state
-   ff_rcwcs_cold 1m    1.421            10.82           0.7853              missed startup_state
-   ff_rcwcs_hot  10u   5.064            14.87           0.6425              missed startup_state
-   ff_rcwcs_hot  1m    1.723            14.87           0.6370              missed startup_state
+   ss_3v6_cold   10u   5.882            3.771           0.8079              met
+   ss_3v6_cold   1m    1.405            3.771           0.8012              met
+   ss_3v6_hot    10u   5.869            5.610           0.6654              met
+   ss_3v6_hot    1m    1.555            5.610           0.6612              met
+   ff_3v0_cold   10u   5.587            4.514           0.8056              met
+   ff_3v0_cold   1m    0.9822           4.514           0.7945              met
+   ff_3v0_hot    10u   4.946            6.052           0.6452              met
+   ff_3v0_hot    1m    1.013            6.052           0.6437              met
+   ss_rcbcs_cold 10u   7.839            10.36           0.8150              missed startup_state
+   ss_rcbcs_cold 1m    1.026            10.36           0.8107              missed startup_state
+   ss_rcbcs_hot  10u   6.342            15.21           0.6618              missed startup_state
+   ss_rcbcs_hot  1m    1.016            15.21           0.6613              missed startup_state
+   ff_rcwcs_cold 10u   5.143            10.30           0.7937              missed startup_state
+   ff_rcwcs_cold 1m    1.351            10.30           0.7853              missed startup_state
+   ff_rcwcs_hot  10u   5.080            14.50           0.6424              missed startup_state
+   ff_rcwcs_hot  1m    1.497            14.50           0.6370              missed startup_state
    ============= ===== ================ =============== =================== ====================
 
 3.5 Linearity and untrimmed error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The linearity sweeps of both ranges are given in Tables 9 and 10. The endpoint nonlinearity
-holds at every crossing. Range 2 has the least margin at ss_rcbcs, at 0.182 C against 0.2 C.
+holds at every crossing. Range 2 has the least margin at ss_rcbcs, at 0.152 C against 0.2 C.
 The untrimmed error misses 8 C on both ranges at ss_rcbcs and ff_rcwcs, where VO at 0 C sits
-at 0.388 V and 0.608 V on range 1 against 0.5 V.
+at 0.396 V and 0.603 V on range 1 against 0.5 V.
 
 .. table:: Table 9. Range 1, 0 to 85 C (``make crossings``, ``signoff sim build/crossings/crossings.toml lin_r1 --corner CORNER --samples 0``)
 
    ============= =================== =============== ======= ==================
    Corner        nonlin_c (≤ 0.08 C) error_c (≤ 8 C) vo_0c_v Rows
    ============= =================== =============== ======= ==================
-   ss_3v6_cold   0.0143              5.649           0.4581  met
-   ss_3v6_hot    0.0143              5.649           0.4581  met
-   ff_3v0_cold   0.0377              5.648           0.5467  met
-   ff_3v0_hot    0.0377              5.648           0.5467  met
-   ss_rcbcs_cold 0.0249              14.71           0.3880  missed function_r1
-   ss_rcbcs_hot  0.0249              14.71           0.3880  missed function_r1
-   ff_rcwcs_cold 0.0076              13.69           0.6082  missed function_r1
-   ff_rcwcs_hot  0.0076              13.69           0.6082  missed function_r1
+   ss_3v6_cold   0.0060              4.987           0.4623  met
+   ss_3v6_hot    0.0060              4.987           0.4623  met
+   ff_3v0_cold   0.0176              5.647           0.5451  met
+   ff_3v0_hot    0.0176              5.647           0.5451  met
+   ss_rcbcs_cold 0.0227              13.48           0.3964  missed function_r1
+   ss_rcbcs_hot  0.0227              13.48           0.3964  missed function_r1
+   ff_rcwcs_cold 0.0067              13.18           0.6030  missed function_r1
+   ff_rcwcs_hot  0.0067              13.18           0.6030  missed function_r1
    ============= =================== =============== ======= ==================
 
 .. table:: Table 10. Range 2, 0 to 125 C (``make crossings``, ``signoff sim build/crossings/crossings.toml lin_r2 --corner CORNER --samples 0``)
@@ -253,14 +255,14 @@ at 0.388 V and 0.608 V on range 1 against 0.5 V.
    ============= ================== =============== ======= =================== ==================
    Corner        nonlin_c (≤ 0.2 C) error_c (≤ 8 C) vo_0c_v vce_max_v (≤ 1.2 V) Rows
    ============= ================== =============== ======= =================== ==================
-   ss_3v6_cold   0.0768             7.170           0.4752  0.8012              met
-   ss_3v6_hot    0.0768             7.170           0.4752  0.8012              met
-   ff_3v0_cold   0.1733             7.007           0.5265  0.7945              met
-   ff_3v0_hot    0.1733             7.007           0.5265  0.7945              met
-   ss_rcbcs_cold 0.1820             19.10           0.4343  0.8107              missed function_r2
-   ss_rcbcs_hot  0.1820             19.10           0.4343  0.8107              missed function_r2
-   ff_rcwcs_cold 0.0448             17.61           0.5624  0.7853              missed function_r2
-   ff_rcwcs_hot  0.0448             17.61           0.5624  0.7853              missed function_r2
+   ss_3v6_cold   0.0267             6.006           0.4777  0.8012              met
+   ss_3v6_hot    0.0267             6.006           0.4777  0.8012              met
+   ff_3v0_cold   0.0468             6.454           0.5217  0.7945              met
+   ff_3v0_hot    0.0468             6.454           0.5217  0.7945              met
+   ss_rcbcs_cold 0.1523             16.33           0.4420  0.8107              missed function_r2
+   ss_rcbcs_hot  0.1523             16.33           0.4420  0.8107              missed function_r2
+   ff_rcwcs_cold 0.0400             15.56           0.5531  0.7853              missed function_r2
+   ff_rcwcs_hot  0.0400             15.56           0.5531  0.7853              missed function_r2
    ============= ================== =============== ======= =================== ==================
 
 3.6 Supply current
@@ -276,13 +278,13 @@ judged. The current is highest at 125 C.
    Corner        idd_ma Rows
    ============= ====== ======
    ss_3v6_cold   3.114  no row
-   ss_3v6_hot    3.877  no row
-   ff_3v0_cold   3.691  no row
-   ff_3v0_hot    4.693  no row
+   ss_3v6_hot    3.876  no row
+   ff_3v0_cold   3.690  no row
+   ff_3v0_hot    4.692  no row
    ss_rcbcs_cold 3.800  no row
    ss_rcbcs_hot  4.835  no row
-   ff_rcwcs_cold 3.028  no row
-   ff_rcwcs_hot  3.750  no row
+   ff_rcwcs_cold 3.027  no row
+   ff_rcwcs_hot  3.749  no row
    ============= ====== ======
 
 4 Untrimmed error where passive and HBT cards cross
@@ -293,7 +295,7 @@ judged. The current is highest at 125 C.
 
 The untrimmed error of both ranges (``function_r1``, ``function_r2``) and the error of VO
 after start-up (``startup_state``) miss their 8 C limit at ss_rcbcs and ff_rcwcs, at both
-temperatures. The worst figures are 14.7 C on range 1, 19.1 C on range 2 and 16.7 C after
+temperatures. The worst figures are 13.5 C on range 1, 16.3 C on range 2 and 15.2 C after
 start-up (Table 2). The circuit works at these corners, and its nonlinearity, margins, start-up
 time and VCE all hold. Only the pedestal and the slope of VO are out.
 
@@ -301,7 +303,7 @@ time and VCE all hold. Only the pedestal and the slope of VO are out.
 ~~~~~~~~~
 
 VO follows VBG through the whole bandgap weight of the summer, which is Rf1 over the fixed
-bandgap resistor and the trim units on VBG. At the held range-1 code 7 it is 8.9 from the
+bandgap resistor and the trim units on VBG. At the held range-1 code 5 it is about 8.9 from the
 values in ``sum_network.sp``. VBG moves with two kit cards. The npn13G2 cards scale IS by 1.26
 (bcs) and 0.74 (wcs), which moves the VBE of the core's small side. The rppd cards move the
 sheet resistance by about 10%, and the core current with it, which moves VBE the other way
@@ -350,15 +352,15 @@ corners are listed in Table 12 and its figures in Tables 13 to 15.
    ============ =================== =============== ======= ==================
    Corner       nonlin_c (≤ 0.08 C) error_c (≤ 8 C) vo_0c_v Rows
    ============ =================== =============== ======= ==================
-   typical      0.0107              1.062           0.5101  met
-   res_bcs      0.0223              3.459           0.4752  met
-   res_wcs      0.0112              5.014           0.5406  met
-   hbt_bcs      0.0112              9.964           0.5795  missed function_r1
-   hbt_wcs      0.0113              9.870           0.4254  missed function_r1
-   ss_wcs_3v0   0.0116              5.701           0.4578  met
-   ff_bcs_3v6   0.0328              5.712           0.5470  met
-   ss_rcbcs_3v0 0.0249              14.71           0.3880  missed function_r1
-   ff_rcwcs_3v6 0.0076              13.69           0.6082  missed function_r1
+   typical      0.0073              1.311           0.5110  met
+   res_bcs      0.0133              2.924           0.4781  met
+   res_wcs      0.0058              5.021           0.5397  met
+   hbt_bcs      0.0079              9.654           0.5760  missed function_r1
+   hbt_wcs      0.0078              8.929           0.4316  missed function_r1
+   ss_wcs_3v0   0.0063              5.035           0.4621  met
+   ff_bcs_3v6   0.0125              5.706           0.5454  met
+   ss_rcbcs_3v0 0.0227              13.48           0.3964  missed function_r1
+   ff_rcwcs_3v6 0.0067              13.18           0.6030  missed function_r1
    ============ =================== =============== ======= ==================
 
 .. table:: Table 15. Range 2, one card at a time (``make crossings``, ``signoff sim build/crossings/parts.toml lin_r2 --corner CORNER --samples 0``)
@@ -366,15 +368,15 @@ corners are listed in Table 12 and its figures in Tables 13 to 15.
    ============ ================== =============== ======= =================== ==================
    Corner       nonlin_c (≤ 0.2 C) error_c (≤ 8 C) vo_0c_v vce_max_v (≤ 1.2 V) Rows
    ============ ================== =============== ======= =================== ==================
-   typical      0.0404             1.375           0.5053  0.7968              met
-   res_bcs      0.0877             4.522           0.4850  0.8068              met
-   res_wcs      0.0632             6.514           0.5231  0.7885              met
-   hbt_bcs      0.0398             12.78           0.5457  0.7916              missed function_r2
-   hbt_wcs      0.0443             12.68           0.4562  0.8036              missed function_r2
-   ss_wcs_3v0   0.0605             7.280           0.4750  0.7925              met
-   ff_bcs_3v6   0.1399             7.147           0.5267  0.8030              met
-   ss_rcbcs_3v0 0.1820             19.10           0.4343  0.8107              missed function_r2
-   ff_rcwcs_3v6 0.0448             17.61           0.5624  0.7853              missed function_r2
+   typical      0.0168             1.430           0.5036  0.7968              met
+   res_bcs      0.0252             3.640           0.4858  0.8068              met
+   res_wcs      0.0307             5.874           0.5191  0.7885              met
+   hbt_bcs      0.0155             11.29           0.5384  0.7916              missed function_r2
+   hbt_wcs      0.0154             10.71           0.4611  0.8036              missed function_r2
+   ss_wcs_3v0   0.0217             6.102           0.4776  0.7925              met
+   ff_bcs_3v6   0.0160             6.580           0.5219  0.8030              met
+   ss_rcbcs_3v0 0.1523             16.33           0.4420  0.8107              missed function_r2
+   ff_rcwcs_3v6 0.0400             15.56           0.5531  0.7853              missed function_r2
    ============ ================== =============== ======= =================== ==================
 
 The npn13G2 card alone moves VBG by −8.5 mV (bcs) and +10.4 mV (wcs), and VO at 0 C on
@@ -382,8 +384,8 @@ range 1 by +69 mV and −85 mV, so the HBT card alone already misses 8 C on both
 typical MOS, resistors and supply. The rppd card alone moves VBG by +3.8 mV (bcs) and −3.4 mV
 (wcs). Each pairing gives the sum of its two single shifts within 0.3 mV, so the MOS corner
 and the supply add little. At ss_rcbcs_3v0 the two shifts add to +14.5 mV, and VO at 0 C
-falls to 0.388 V. Note that the locked pairings already leave range 2 at 7.3 C (ss_wcs_3v0)
-and 7.1 C (ff_bcs_3v6), close to the limit.
+falls to 0.396 V. Note that the locked pairings already leave range 2 at 6.1 C (ss_wcs_3v0)
+and 6.6 C (ff_bcs_3v6).
 
 Centring cannot recover the limit, because VBG spans 26 mV over these corners, which is about
 0.22 V at VO, or ±11 C about any centre. The limit can therefore not be met at every pairing
@@ -452,7 +454,10 @@ g and β were fitted to the tt runs of ``bg_dv`` and ``bg_temp``, and VX was the
 ``make crossings`` with the decks pointed at the scratch copy. ``lin_r1`` and ``lin_r2`` ran at
 the corners of Table 12, ``startup`` at those of Table 1 with both ramps, and ``lin_r1`` and
 ``lin_r2`` once more with 16 mismatch samples at ff_bcs_3v6 (the cards and supply of ff_cold).
-Table 17 compares the worst figures with those of the present circuit.
+Table 17 compares the worst figures with those of the circuit of that time. Tables 17 to 19
+were made before the instrumentation amplifier's first stage was cascoded and the held codes
+moved to 5 and 7 (``doc/failures.rst``, 8.1 to 8.3), and were not run again. Tables 1 to 16
+are from the present circuit.
 
 .. table:: Table 17. Worst figures of the present circuit (Tables 2, 14, 15, 18 and 19) and of the scratch copy with VC (``signoff sim`` on a copy of ``build/crossings/parts.toml`` and ``crossings.toml`` with the decks in the scratch copy, not kept in the project)
 
@@ -510,10 +515,11 @@ The verdicts of both mismatch rows are given in Table 18.
    r2_nonlinearity_mismatch lin_r2.nonlin_c ≤ 0.2 C  0.1746 sample 15 met
    ======================== =============== ======== ====== ========= ======
 
-Both rows hold. Range 2 reaches 0.175 C against 0.2 C, where ff_bcs_3v6, with the cards and
-supply of ff_cold and no mismatch, gives 0.140 C (Table 15). The figures of every sample are
-given in Table 19. Over 200 samples at ff_cold
-(``make sweep``, ``doc/sweep.rst``), range 2 misses 0.2 C in 8 samples, worst 0.2375 C.
+Both rows held on the earlier circuit. Range 2 reached 0.175 C against 0.2 C, where
+ff_bcs_3v6 then gave 0.140 C without mismatch. The figures of every sample are given in
+Table 19. The locked mismatch rows now take their 16 samples at all four corners in
+``signoff run signoff/paula.toml`` itself, and ``make sweep`` records 200 samples at ff_cold
+(``doc/sweep.rst``).
 
 .. table:: Table 19. Figures of each sample at ff_cold (``make mismatch_ff``, ``signoff sim build/mismatch_ff/mismatch_ff.toml lin_r1 lin_r2 --samples 16``)
 

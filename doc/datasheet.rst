@@ -164,7 +164,8 @@ The model columns hold what the model predicts in run M. The bench simulates the
 the corner, with the Brokaw cell annotated from its layout as in run E, fits the model to
 them and then predicts the nonlinearity and untrimmed error at the held codes, its own best
 code and the noise of both ranges. ``lf_noise`` is range 1 (``lf_r1_mc``). ``spot_noise``
-is the worse range, which in the model is range 2 (``spot_r2_nv``) at every corner. The
+is the worse range, which in the model is range 2 (``spot_r2_nv``) at every corner.
+``ia_gain_change`` is the model's own figure from its amplifier curves. The
 model's DC figures are equal at ss_hot and ss_cold, because the block testbenches sweep
 temperature themselves, so "ss" stands for both and a worst DC figure is named ss_hot.
 ``model_agreement`` is the largest difference between the model's range-1 nonlinearity
@@ -172,63 +173,58 @@ curve and that of the whole circuit, which the same bench simulates at the same 
 A row that the model does not predict reads n/a. The model's equations, its block
 testbenches and its table of codes are in ``doc/model.rst``.
 
-======================== =================== ======= ================================= ================================= ========= ===================== ==========
-Row                      Limit               Typical Schematic, worst                  Extracted, worst                  Model, tt Model, worst          Run
-======================== =================== ======= ================================= ================================= ========= ===================== ==========
-r1_nonlinearity          ≤ 0.08 C            0.01067 0.03284 (ff_cold)                 0.03284 (ff_cold)                 0.01258   0.03642 (ff_cold)     S, E, D, M
-r1_nonlinearity_mismatch ≤ 0.08 C            0.01954 0.01954 (tt sample 15)            0.01954 (tt sample 15)            n/a       n/a                   S, E
-r1_nonlinearity_stretch  ≤ 0.03 C, stretch   0.01067 0.03284 (ff_cold)                 0.03284 (ff_cold)                 0.01258   0.03642 (ff_cold)     S, E, D, M
-r2_nonlinearity          ≤ 0.2 C             0.04042 0.1399 (ff_cold)                  0.1399 (ff_cold)                  0.04189   0.1436 (ff_cold)      S, E, D, M
-r2_nonlinearity_mismatch ≤ 0.2 C             0.06787 0.06787 (tt sample 8)             0.06787 (tt sample 8)             n/a       n/a                   S, E
-best code, range 1       no row              7       not run                           7 (tt)                            8         11 (ff_cold), 7 (ss)  T, M
-best code, range 2       no row              12      not run                           12 (tt)                           12        15 (ff_cold), 10 (ss) T, M
-lf_noise                 ≤ 15 mC rms         2.458   3.394 (ss_hot)                    3.394 (ss_hot)                    2.458     3.375 (ss_hot)        S, E, D, M
-lf_noise_stretch         ≤ 6 mC rms, stretch 2.458   3.394 (ss_hot)                    3.394 (ss_hot)                    2.458     3.375 (ss_hot)        S, E, D, M
-spot_noise               ≤ 25 nV/rtHz        17.08   22.2 (ss_hot)                     22.2 (ss_hot)                     17.12     22.15 (ss_hot)        S, E, D, M
-range_settling           ≤ 200 us            1.451   1.742 (ss_hot temp=125)           1.713 (ss_hot temp=125)           n/a       n/a                   S, E
-supply_shift             ≤ 0.3 C             0.03284 0.03639 (ff_cold temp=25)         0.03639 (ff_cold temp=25)         n/a       n/a                   S, E
-supply_current           ≤ 3.8 mA            3.533   3.533 (tt)                        3.533 (tt)                        n/a       n/a                   S, E, D
-function_r1_typical      ≤ 2.5 C             1.062   1.062 (tt)                        1.062 (tt)                        1.143     1.143 (tt)            S, E, D, M
-function_r2_typical      ≤ 2.5 C             1.375   1.375 (tt)                        1.375 (tt)                        1.221     1.221 (tt)            S, E, D, M
-function_r1              ≤ 8 C               1.062   5.711 (ff_cold)                   5.711 (ff_cold)                   1.143     5.785 (ss_hot)        S, E, D, M
-function_r2              ≤ 8 C               1.375   7.28 (ss_hot)                     7.28 (ss_hot)                     1.221     7.486 (ss_hot)        S, E, M
-startup_time             ≤ 200 us            5.436   9.072 (ss_cold tramp=10u)         9.335 (ss_cold tramp=10u)         n/a       n/a                   S, E
-startup_state            ≤ 8 C               1.022   6.515 (ss_hot tramp=10u)          6.515 (ss_hot tramp=10u)          n/a       n/a                   S, E
-vce_startup              ≤ 1.2 V             0.7736  0.8248 (ff_cold tramp=10u)        0.8294 (ff_cold tramp=10u)        n/a       n/a                   S, E
-vce_sweep                ≤ 1.2 V             0.7968  0.803 (ff_cold)                   0.803 (ff_cold)                   n/a       n/a                   S, E, D
-pm_excitation            ≥ 45 deg            84.4    83.69 (ff_cold)                   83.69 (ff_cold)                   n/a       n/a                   S, E
-pm_cascode               ≥ 45 deg            89.07   88.88 (ff_cold)                   88.88 (ff_cold)                   n/a       n/a                   S, E
-pm_ia_first              ≥ 45 deg            65.42   57.57 (ff_cold)                   57.57 (ff_cold)                   n/a       n/a                   S, E
-pm_ia_second             ≥ 45 deg            90.25   87.56 (ff_cold)                   87.56 (ff_cold)                   n/a       n/a                   S, E
-pm_bandgap               ≥ 45 deg            65.42   60.09 (ff_cold)                   58.46 (ff_cold)                   n/a       n/a                   S, E
-pm_curvature_r1          ≥ 45 deg            66.5    62.41 (ff_cold)                   62.41 (ff_cold)                   n/a       n/a                   S, E
-pm_curvature_r2          ≥ 45 deg            61.41   57.01 (ff_cold)                   57.01 (ff_cold)                   n/a       n/a                   S, E
-model_agreement          ≤ 0.02 C            n/a     n/a                               n/a                               0.002666  0.004112 (ff_cold)    M
-startup_time_hot         ≤ 200 us            6.036   9.072 (ss_hot temp=0 tramp=10u)   9.335 (ss_hot temp=0 tramp=10u)   n/a       n/a                   S, E
-startup_state_hot        ≤ 8 C               1.009   6.515 (ss_hot temp=125 tramp=10u) 6.515 (ss_hot temp=125 tramp=10u) n/a       n/a                   S, E
-vce_startup_hot          ≤ 1.2 V             0.8077  0.8248 (ff_cold temp=0 tramp=10u) 0.8294 (ff_cold temp=0 tramp=10u) n/a       n/a                   S, E
-pm_bandgap_drawn         ≥ 45 deg            65.79   59.92 (ff_cold)                   58.93 (ff_cold)                   n/a       n/a                   B, C
-======================== =================== ======= ================================= ================================= ========= ===================== ==========
+======================== =================== ======== ================================== ================================== ========= =================== ==========
+Row                      Limit               Typical  Schematic, worst                   Extracted, worst                   Model, tt Model, worst        Run
+======================== =================== ======== ================================== ================================== ========= =================== ==========
+r1_nonlinearity          ≤ 0.08 C            0.007293 0.0125 (ff_cold)                   0.0125 (ff_cold)                   0.009844  0.0157 (ff_cold)    S, E, D, M
+r1_nonlinearity_mismatch ≤ 0.08 C            0.02021  0.02728 (ff_cold sample 8)         0.02728 (ff_cold sample 8)         n/a       n/a                 S, E
+r1_nonlinearity_stretch  ≤ 0.03 C, stretch   0.007293 0.0125 (ff_cold)                   0.0125 (ff_cold)                   0.009844  0.0157 (ff_cold)    S, E, D, M
+r2_nonlinearity          ≤ 0.2 C             0.01681  0.0217 (ss_hot)                    0.0217 (ss_hot)                    0.0132    0.02549 (ss_hot)    S, E, D, M
+r2_nonlinearity_mismatch ≤ 0.2 C             0.03606  0.05625 (ss_hot sample 8)          0.05625 (ss_hot sample 8)          n/a       n/a                 S, E
+best code, range 1       no row              5        not run                            5 (tt)                             6         7 (ff_cold), 6 (ss) T, M
+best code, range 2       no row              7        not run                            7 (tt)                             7         8 (ff_cold, ss)     T, M
+lf_noise                 ≤ 15 mC rms         2.432    3.357 (ss_hot)                     3.357 (ss_hot)                     2.431     3.332 (ss_hot)      S, E, D, M
+lf_noise_stretch         ≤ 6 mC rms, stretch 2.432    3.357 (ss_hot)                     3.357 (ss_hot)                     2.431     3.332 (ss_hot)      S, E, D, M
+spot_noise               ≤ 25 nV/rtHz        16.67    21.62 (ss_hot)                     21.62 (ss_hot)                     16.7      21.56 (ss_hot)      S, E, D, M
+range_settling           ≤ 200 us            1.384    1.584 (ss_hot temp=125)            1.544 (ss_hot temp=125)            n/a       n/a                 S, E
+supply_shift             ≤ 0.3 C             0.02942  0.03286 (ff_cold temp=25)          0.03286 (ff_cold temp=25)          n/a       n/a                 S, E
+supply_current           ≤ 3.8 mA            3.533    3.533 (tt)                         3.533 (tt)                         n/a       n/a                 S, E, D
+function_r1_typical      ≤ 2.5 C             1.311    1.311 (tt)                         1.311 (tt)                         1.234     1.234 (tt)          S, E, D, M
+function_r2_typical      ≤ 2.5 C             1.43     1.43 (tt)                          1.43 (tt)                          1.222     1.222 (tt)          S, E, D, M
+function_r1              ≤ 8 C               1.311    5.706 (ff_cold)                    5.706 (ff_cold)                    1.234     5.61 (ff_cold)      S, E, D, M
+function_r2              ≤ 8 C               1.43     6.58 (ff_cold)                     6.58 (ff_cold)                     1.222     6.347 (ff_cold)     S, E, M
+startup_time             ≤ 200 us            6.075    9.079 (ss_cold tramp=10u)          9.35 (ss_cold tramp=10u)           n/a       n/a                 S, E
+startup_state            ≤ 8 C               1.345    5.702 (ss_hot tramp=10u)           5.702 (ss_hot tramp=10u)           n/a       n/a                 S, E
+vce_startup              ≤ 1.2 V             0.8077   0.8248 (ff_cold tramp=10u)         0.8295 (ff_cold tramp=10u)         n/a       n/a                 S, E
+vce_sweep                ≤ 1.2 V             0.7968   0.803 (ff_cold)                    0.803 (ff_cold)                    n/a       n/a                 S, E, D
+pm_excitation            ≥ 45 deg            84.79    84.09 (ff_cold)                    84.09 (ff_cold)                    n/a       n/a                 S, E
+pm_cascode               ≥ 45 deg            89.08    88.88 (ff_cold)                    88.88 (ff_cold)                    n/a       n/a                 S, E
+pm_ia_first              ≥ 45 deg            68.7     66.9 (ff_cold)                     66.9 (ff_cold)                     n/a       n/a                 S, E
+pm_ia_second             ≥ 45 deg            91       89.44 (ff_cold)                    89.44 (ff_cold)                    n/a       n/a                 S, E
+pm_bandgap               ≥ 45 deg            65.42    60.09 (ff_cold)                    58.46 (ff_cold)                    n/a       n/a                 S, E
+pm_curvature_r1          ≥ 45 deg            66.5     62.41 (ff_cold)                    62.41 (ff_cold)                    n/a       n/a                 S, E
+pm_curvature_r2          ≥ 45 deg            61.41    57.01 (ff_cold)                    57.01 (ff_cold)                    n/a       n/a                 S, E
+model_agreement          ≤ 0.02 C            n/a      n/a                                n/a                                0.003373  0.003671 (ff_cold)  M
+startup_time_hot         ≤ 200 us            6.075    9.079 (ss_hot temp=0 tramp=10u)    9.35 (ss_hot temp=0 tramp=10u)     n/a       n/a                 S, E
+startup_state_hot        ≤ 8 C               1.345    6.172 (ff_cold temp=125 tramp=10u) 6.172 (ff_cold temp=125 tramp=10u) n/a       n/a                 S, E
+vce_startup_hot          ≤ 1.2 V             0.8077   0.8248 (ff_cold temp=0 tramp=10u)  0.8295 (ff_cold temp=0 tramp=10u)  n/a       n/a                 S, E
+pm_ia_first_ends         ≥ 50 deg            68.7     62.72 (ff_cold temp=125)           62.72 (ff_cold temp=125)           n/a       n/a                 S, E
+pm_ia_second_ends        ≥ 50 deg            91       89.44 (ff_cold temp=0)             89.44 (ff_cold temp=0)             n/a       n/a                 S, E
+ia_gain_change           ≤ 0.01 %            n/a      n/a                                n/a                                0.0018    0.0018 (tt)         M
+pm_bandgap_drawn         ≥ 45 deg            65.79    59.92 (ff_cold)                    58.93 (ff_cold)                    n/a       n/a                 B, C
+======================== =================== ======== ================================== ================================== ========= =================== ==========
 
-At tt and at the transistors' worst corner, the model's figures lie within 4 mC of the
-transistors on nonlinearity, within 0.21 C on untrimmed error and within 1% on noise.
-Note that the model puts the largest range-1 untrimmed error at ss (5.785 C), and the
-transistors at ff_cold (5.711 C). The model's best code on range 1 at tt is 8, where the
-held code is 7. The model puts 12.6 mC at code 7 and 9.0 mC at code 8, and the
-transistors 10.7 mC and 11.3 mC (section 10), so the two codes lie within 4 mC of each
-other in both.
+At tt and at the transistors' worst corner, the model's figures lie within 7 mC of the
+transistors on nonlinearity, within 0.24 C on untrimmed error and within 1% on noise. The
+model's best code on range 1 at tt is 6, where the held code is 5. The model puts 9.8 mC at
+code 5 and 5.3 mC at code 6, and the transistors 7.3 mC and 8.2 mC (section 10), so the two
+codes lie within 5 mC of each other in both.
 
-Every binding row is met as sign-off judges it. The range-1 stretch row (0.03 C) is missed
-at ff_cold by 2.8 mC, and stretch rows gate nothing. The longer mismatch record of
-``make sweep`` (200 samples at tt and ff_cold, ``doc/sweep.rst``) meets both nonlinearity
-limits at tt in every sample, but range 2 misses 0.2 C in 8 samples at ff_cold (worst
-0.2375 C), and VO at 0 C spreads with a sigma of 71 mV on range 1 and 41 mV on range 2,
-so the untrimmed error exceeds 8 C in 43 to 58 % of the samples. Both stand as open items
-in ``signoff/pending``. Run E was repeated with the model bench in place
-(``signoff run signoff/paula.toml -j 2``, 15 min on two cores). It gave the extracted
-column and the ``model_agreement`` figures above to the digits shown, caught both planted
-circuit faults and ended SIGNOFF PASS. Run B was repeated as well. It gave the same
-``pm_bandgap_drawn`` figure and ended SIGNOFF PASS.
+Every row, stretch rows included, is met as sign-off judges it, with its 16 mismatch samples
+at each of the four corners. The 200-sample record of ``make sweep`` is summarized in
+``doc/sweep.rst`` and in section 5.3. Run E also caught both planted circuit faults and
+ended SIGNOFF PASS. Run S ended SIGNOFF PASS. Runs B and C were not repeated, because the
+Brokaw cell and its testbenches did not change, and CI repeats run B.
 
 6 Curves
 --------
@@ -274,19 +270,19 @@ The device area of each block of ``paula`` is given below in um2.
 Block Cell       MOS     rppd   MIM     npn13G2 Total
 ===== ========== ======= ====== ======= ======= =======
 xbias bias       1 365   214    0       0       1 579
-xexc  excitation 7 601   17 182 24 794  0       49 576
-xia   ia         158 002 9 011  72 962  0       239 975
+xexc  excitation 7 601   17 182 24 782  0       49 564
+xia   ia         234 177 11 197 54 760  0       300 134
 xbg   brokaw     11 567  14 140 9 900   1 715   37 323
-xcurv curvature  44 799  36 105 12 873  0       93 777
-total            223 334 76 651 120 529 1 715   422 229
+xcurv curvature  44 799  36 105 12 870  0       93 773
+total            299 509 78 837 102 311 1 715   482 373
 ===== ========== ======= ====== ======= ======= =======
 
 The drawn Brokaw cell is 2.59 times the device area of its own schematic. With that
-ratio applied to the other blocks, the whole circuit is estimated at 1.09 mm2
-(1 093 800 um2), against 0.42 mm2 of devices alone. The instrumentation amplifier holds
-more than half of the device area, in its 24 000 um2 PMOS input devices and its two 54 pF
-Miller capacitors. The Brokaw cell's ratio is set by many small devices and a ring of dummy
-transistors, so it probably overstates the blocks that consist of a few large devices.
+ratio applied to the other blocks, the whole circuit is estimated at 1.25 mm2
+(1 249 600 um2), against 0.48 mm2 of devices alone. The instrumentation amplifier holds
+more than half of the device area, in its 24 000 um2 PMOS input devices, the cascoded loads
+of its first stages and its two 41 pF Miller capacitors. The Brokaw cell's ratio is set by
+many small devices and a ring of dummy transistors, so it probably overstates the blocks that consist of a few large devices.
 
 8 Supply current
 ----------------
@@ -302,18 +298,18 @@ build/datasheet/datasheet.toml current --corner CORNER --samples 0``, extracted)
 Corner                    IDD (mA)
 ========================= ====================
 tt                        3.533
-ss_cold                   3.073
-ss_hot                    3.833
+ss_cold                   3.072
+ss_hot                    3.832
 ff_cold                   3.736
-largest, sign-off corners 3.833 (ss_hot)
+largest, sign-off corners 3.832 (ss_hot)
 ss_3v6_cold               3.114
-ss_3v6_hot                3.877
-ff_3v0_cold               3.691
-ff_3v0_hot                4.693
+ss_3v6_hot                3.876
+ff_3v0_cold               3.690
+ff_3v0_hot                4.692
 ss_rcbcs_cold             3.800
 ss_rcbcs_hot              4.835
-ff_rcwcs_cold             3.028
-ff_rcwcs_hot              3.750
+ff_rcwcs_cold             3.027
+ff_rcwcs_hot              3.749
 largest, crossings        4.835 (ss_rcbcs_hot)
 ========================= ====================
 
@@ -340,28 +336,33 @@ build/datasheet/datasheet.toml sense --corner CORNER --samples 0``, extracted).
 ======= ===== ============= ============ =========== ========== =========
 Corner  Range VO at 0 C (V) VREFX (mV/V) VREFX (C/V) VDD (mV/V) VDD (C/V)
 ======= ===== ============= ============ =========== ========== =========
-tt      1     0.5101        7849         784.9       0.453      0.0453
-tt      2     0.5053        4727         945.4       0.259      0.0518
-ss_cold 1     0.4578        7852         785.2       0.411      0.0411
-ss_cold 2     0.4750        4729         945.8       0.234      0.0469
-ff_cold 1     0.5470        7845         784.5       0.502      0.0502
-ff_cold 2     0.5267        4725         944.9       0.287      0.0575
+tt      1     0.5110        7380         738.0       0.402      0.0402
+tt      2     0.5036        4137         827.3       0.213      0.0426
+ss_cold 1     0.4621        7383         738.3       0.361      0.0361
+ss_cold 2     0.4776        4138         827.7       1.680      0.3361
+ff_cold 1     0.5454        7376         737.6       0.449      0.0449
+ff_cold 2     0.5219        4134         826.9       0.238      0.0476
 ======= ===== ============= ============ =========== ========== =========
+.. largest VREFX sensitivity: 827.7 C/V at ss_cold range 2
+.. largest VDD sensitivity: 0.3361 C/V at ss_cold range 2
 
 VO is not ratiometric to VREFX, because the bandgap terms of the summer do not follow it.
-A change of VREFX moves VO by 0.78 C/mV on range 1 and 0.95 C/mV on range 2 at every
+A change of VREFX moves VO by 0.74 C/mV on range 1 and 0.83 C/mV on range 2 at every
 corner. The endpoint trim removes a fixed VREFX error, but a change of VREFX after the trim
 is not removed, so VREFX must hold within about 0.1 mV to keep VO within 0.1 C. The supply
-moves VO by at most 0.058 C/V, which is 0.035 C over 3.0 to 3.6 V, in line with
-``supply_shift`` in section 5.2. VO is straight in VDD to within 0.011 mV (``vdd_bow_r1_mv``
-and ``vdd_bow_r2_mv`` in the logs).
+moves VO by at most 0.048 C/V, which is 0.029 C over 3.0 to 3.6 V, in line with
+``supply_shift`` in section 5.2, except on range 2 at ss_cold. There the 3.6 V run found its
+27 C start only through the transient fallback of ngspice and reached a state 0.9 mV from
+the direct 0 C solution (``doc/failures.rst``, 8.6). With the direct solution the figure is
+0.038 C/V. Elsewhere VO is straight in VDD to within 0.01 mV (``vdd_bow_r1_mv`` and
+``vdd_bow_r2_mv`` in the logs).
 
 10 Trim
 -------
 
 The curvature code of each range is chosen once at tt, as the code of least endpoint
-nonlinearity, and is held at every corner and mismatch sample. The held codes are 7 on
-range 1 and 12 on range 2, set in ``benches/codes.sp``. The search over all 16 codes is
+nonlinearity, and is held at every corner and mismatch sample. The held codes are 5 on
+range 1 and 7 on range 2, set in ``benches/codes.sp``. The search over all 16 codes is
 given below (``make trim``, which runs ``signoff sim signoff/paula.toml lin_r1 --corner tt
 --samples 0 --at code=0,...,15`` and the same for ``lin_r2``, extracted). The untrimmed
 error at each code and the method are in ``doc/trim.rst``.
@@ -369,22 +370,22 @@ error at each code and the method are in ``doc/trim.rst``.
 ============ =================== ================ =================== ================
 Code         R1 nonlinearity (C) R1 VO at 0 C (V) R2 nonlinearity (C) R2 VO at 0 C (V)
 ============ =================== ================ =================== ================
-0            0.0682              0.5125           0.2241              0.5028
-1            0.0594              0.5117           0.2065              0.5027
-2            0.0506              0.5111           0.1890              0.5026
-3            0.0420              0.5107           0.1717              0.5026
-4            0.0335              0.5103           0.1547              0.5027
-5            0.0253              0.5101           0.1381              0.5028
-6            0.0176              0.5101           0.1218              0.5029
-7 (held)     0.0107              0.5101           0.1062              0.5032
-8            0.0113              0.5102           0.0911              0.5035
-9            0.0187              0.5105           0.0769              0.5039
-10           0.0268              0.5110           0.0636              0.5043
-11           0.0353              0.5115           0.0514              0.5048
-12 (held)    0.0439              0.5122           0.0404              0.5053
-13           0.0527              0.5130           0.0514              0.5060
-14           0.0616              0.5139           0.0669              0.5067
-15           0.0705              0.5149           0.0831              0.5074
+0            0.0499              0.5133           0.1255              0.5032
+1            0.0410              0.5126           0.1072              0.5031
+2            0.0322              0.5120           0.0890              0.5030
+3            0.0235              0.5115           0.0711              0.5030
+4            0.0150              0.5112           0.0535              0.5031
+5 (R1 held)  0.0073              0.5110           0.0366              0.5032
+6            0.0082              0.5109           0.0212              0.5034
+7 (R2 held)  0.0159              0.5109           0.0169              0.5036
+8            0.0244              0.5111           0.0320              0.5039
+9            0.0331              0.5114           0.0487              0.5043
+10           0.0420              0.5118           0.0663              0.5047
+11           0.0509              0.5123           0.0842              0.5052
+12           0.0599              0.5130           0.1024              0.5058
+13           0.0689              0.5138           0.1207              0.5064
+14           0.0780              0.5147           0.1391              0.5071
+15           0.0870              0.5158           0.1575              0.5078
 ============ =================== ================ =================== ================
 
 Neither held code is an end code. VO at 0 C moves by less than 5 mV across all 16 codes
@@ -406,15 +407,15 @@ extracted).
 ======= ======= =========== =========== ============== ============== ============= ================
 Corner  VDD (V) open R1 (V) open R2 (V) shorted R1 (V) shorted R2 (V) IDD open (mA) IDD shorted (mA)
 ======= ======= =========== =========== ============== ============== ============= ================
-tt      3.300   3.280       2.415       0.059          0.062          2.161         3.521
-ss_cold 3.000   2.982       2.398       0.047          0.049          1.774         3.061
-ss_hot  3.000   2.981       2.338       0.111          0.116          2.406         3.822
-ff_cold 3.600   3.579       2.445       0.051          0.053          2.332         3.724
+tt      3.300   3.280       2.309       0.059          0.062          2.158         3.521
+ss_cold 3.000   2.982       2.316       0.047          0.049          1.772         3.061
+ss_hot  3.000   2.981       2.175       0.112          0.116          2.404         3.822
+ff_cold 3.600   3.580       2.345       0.051          0.053          2.330         3.724
 ======= ======= =========== =========== ============== ============== ============= ================
 
 With the element open, the excitation drives RTDP to VDD and VO goes high, to about
-20 mV below VDD on range 1 and to 2.34 to 2.45 V on range 2. With the element shorted, VO
+20 mV below VDD on range 1 and to 2.18 to 2.35 V on range 2. With the element shorted, VO
 falls to 47 to 116 mV. Both lie well outside the output span of 0.5 to 1.35 V (range 1)
 and 0.5 to 1.125 V (range 2), so a reading of VO tells either fault from a temperature.
-The supply current falls to 1.77 to 2.41 mA with the element open and stays at 3.06 to
+The supply current falls to 1.77 to 2.40 mA with the element open and stays at 3.06 to
 3.82 mA with it shorted. The device voltages in these states were not checked.

@@ -254,7 +254,9 @@ run signoff/paula.toml`` at the held codes 5 and 7, unless another command is na
        corner), ``pm_ia_first_ends`` and ``pm_ia_second_ends`` (``stab_ia`` at 0 and
        125 C, printing each amplifier's low-frequency loop gain).
      - ``ia_gain_change`` 0.0018 % at most against 0.01 %. ``pm_ia_first_ends`` 62.7 deg
-       at ff_cold and 125 C, with a loop gain of 78.6 dB there, 89.9 dB at tt. CROSSINGS
+       at ff_cold and 125 C, with a loop gain of 78.6 dB there (``doc/failures.rst``, 8.4).
+       ``make crossings``: 62.8 deg and 78.3 dB at ff_3v0_hot, 64.2 deg and 84.8 dB at
+       ss_rcbcs_hot (``doc/crossings.rst``, Table 4).
    * - 23
      - Rounding the summer's resistors to whole units moves the pedestal, which the trim
        cannot move back (16 of the third review).
@@ -283,10 +285,10 @@ run signoff/paula.toml`` at the held codes 5 and 7, unless another command is na
        three facing RTDP, ``exc_amp`` two facing VDD, ``sum_amp`` two facing the zero
        resistor. ``ia`` brings its amplifier outputs out as pins, joined to V1 and VIA one
        level up, and ``stab_ia`` probes between them.
-     - The whole run converges at every corner and every sample. Three tt samples of the
-       linearity testbenches (``lin_r1`` 7 and 16, ``lin_r2`` 1) reached their operating
-       point through the transient fallback of ngspice, with figures inside the spread of
-       the others. ``stab_ia`` on the cell's pins agrees with the former leaf-cell bench
+     - The whole run converges at every corner and every sample, none of them through the
+       transient fallback of ngspice. In the first run with the new amplifier three tt
+       samples of the linearity testbenches needed the fallback, and the testbench start at
+       27 C removed them (``doc/failures.rst``, 8.5). ``stab_ia`` on the cell's pins agrees with the former leaf-cell bench
        within 0.002 deg and 0.001 dB at the four corners, and the split capacitors move
        ``stab_exc`` and ``stab_sum`` by under 0.002 deg (``signoff sim``, before and after).
    * - 26

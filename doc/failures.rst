@@ -344,3 +344,16 @@ schematic, at the corner named.
    sweep afresh at 28 C, which failed for ``lin_r2`` with wcs resistors at tt (``make
    crossings``, part res_wcs). Both sweeps now start at 27 C, where the same operating point
    is found twice, and the readers keep that point once and fail if its two values differ.
+
+8.6 Two operating points 0.9 mV apart at VO
+   With the 27 C start, ``sense`` at ss_cold gave range 2 a VDD sensitivity of 0.336 C/V
+   against 0.036 to 0.048 C/V everywhere else (``make datasheet``). Hand runs of the same
+   deck found that at 3.6 V the operating point at 27 C converged only through the
+   transient fallback of ngspice, and the sweep down from it reached VO = 0.478567 V at
+   0 C, where a first operating point at 0 C gives 0.477673 V (VBG 1.053247 against
+   1.053447 V). At 3.0 and 3.3 V both starts agree within 0.1 uV. With the direct points the
+   sensitivity is 0.038 C/V. Which of the two states the circuit takes is not settled: the
+   fallback's state satisfies the DC equations within ngspice's tolerances, and the same
+   kind of difference, 1.7 mV of VBG between two wirings that are equal at DC, was seen in
+   a mismatch sample of ``lin_r1`` (8.2). signoff marks every run that used the fallback,
+   and a whole ``signoff run`` lists them. No fix has been tried yet.

@@ -84,7 +84,7 @@ cubic between grid points, and each noise density is a power law between its poi
 4 Model against transistors
 ---------------------------
 
-The table below gives the model's figures at the held codes (7 on range 1, 12 on range 2)
+The table below gives the model's figures at the held codes (5 on range 1, 7 on range 2)
 beside the transistor figures of the same row, both from the schematic blocks with the
 Brokaw cell's layout capacitance. The model figures are from the ``model`` testbench
 (``signoff sim signoff/paula.toml model --corner C``) and the transistor figures are from
@@ -93,23 +93,23 @@ range 2, as in the testbenches.
 
 Each cell gives the model first and the transistors second.
 
-================ ======== ================= ================= ================= =================
-Row              Unit     tt                ss_hot            ss_cold           ff_cold
-================ ======== ================= ================= ================= =================
-r1_nonlinearity  C        0.01258 / 0.01067 0.00961 / 0.01155 0.00961 / 0.01155 0.03642 / 0.03284
-r2_nonlinearity  C        0.04189 / 0.04042 0.05921 / 0.06053 0.05921 / 0.06053 0.1436 / 0.1399
-lf_noise         mC rms   2.458 / 2.458     3.375 / 3.394     2.389 / 2.382     2.197 / 2.191
-spot_noise       nV/rtHz  17.12 / 17.08     22.15 / 22.20     16.89 / 16.83     15.34 / 15.28
-function_r1      C        1.143 / 1.062     5.785 / 5.701     5.785 / 5.701     5.607 / 5.711
-function_r2      C        1.221 / 1.375     7.486 / 7.280     7.486 / 7.280     6.889 / 7.147
-model_agreement  C        0.00267           0.00205           0.00205           0.00411
-================ ======== ================= ================= ================= =================
+================ ======== =================== =================== =================== ===================
+Row              Unit     tt                  ss_hot              ss_cold             ff_cold
+================ ======== =================== =================== =================== ===================
+r1_nonlinearity  C        0.009844 / 0.007293 0.008681 / 0.006302 0.008681 / 0.006302 0.0157 / 0.0125
+r2_nonlinearity  C        0.0132 / 0.01681    0.02549 / 0.0217    0.02549 / 0.0217    0.02255 / 0.01595
+lf_noise         mC rms   2.431 / 2.432       3.332 / 3.357       2.359 / 2.353       2.173 / 2.168
+spot_noise       nV/rtHz  16.7 / 16.67        21.56 / 21.62       16.46 / 16.4        14.96 / 14.91
+function_r1      C        1.234 / 1.311       5.112 / 5.035       5.112 / 5.035       5.61 / 5.706
+function_r2      C        1.222 / 1.43        6.289 / 6.102       6.289 / 6.102       6.347 / 6.58
+model_agreement  C        0.003373            0.003581            0.003581            0.003671
+================ ======== =================== =================== =================== ===================
 
-The model reads the range-1 curve to within 0.005 C at every corner, a quarter of the
+The model reads the range-1 curve to within 0.004 C at every corner, a fifth of the
 0.02 C of ``model_agreement``. The ``model`` testbench compares range 1 only, and the
-range-2 figures stand beside the row figures of ``lin_r2``. The untrimmed error and the
-noise figures come from the same model and are compared here row by row, and no further
-tuning of the model was made to match them.
+range-2 figures stand beside the row figures of ``lin_r2``, within 0.007 C. The untrimmed
+error and the noise figures come from the same model and are compared here row by row, and
+no further tuning of the model was made to match them.
 
 5 Curvature codes
 -----------------
@@ -123,57 +123,58 @@ and the held codes are marked with an asterisk.
 ===== ========== ========== ========== ========== ========== ==========
 Code  R1 tt      R1 ss_hot  R1 ff_cold R2 tt      R2 ss_hot  R2 ff_cold
 ===== ========== ========== ========== ========== ========== ==========
-0     0.0711     0.0617     0.0944     0.2289     0.1940     0.3342
-1     0.0622     0.0526     0.0858     0.2111     0.1761     0.3172
-2     0.0534     0.0436     0.0773     0.1935     0.1584     0.3003
-3     0.0447     0.0346     0.0689     0.1761     0.1409     0.2836
-4     0.0361     0.0259     0.0606     0.1589     0.1238     0.2670
-5     0.0277     0.0176     0.0523     0.1420     0.1072     0.2506
-6     0.0198     0.0101     0.0443     0.1255     0.0912     0.2344
-7     0.0126\*   0.0096\*   0.0364\*   0.1095     0.0760     0.2185
-8     0.0090     0.0174     0.0289     0.0942     0.0619     0.2028
-9     0.0164     0.0260     0.0218     0.0796     0.0490     0.1875
-10    0.0244     0.0349     0.0154     0.0659     0.0376     0.1724
-11    0.0329     0.0440     0.0122     0.0533     0.0433     0.1578
-12    0.0416     0.0533     0.0192     0.0419\*   0.0592\*   0.1436\*
-13    0.0504     0.0626     0.0266     0.0488     0.0760     0.1299
-14    0.0594     0.0720     0.0345     0.0642     0.0935     0.1167
-15    0.0684     0.0814     0.0426     0.0804     0.1113     0.1040
+0     0.0534     0.0528     0.0583     0.1327     0.1425     0.1410
+1     0.0444     0.0436     0.0497     0.1143     0.1242     0.1233
+2     0.0355     0.0345     0.0410     0.0960     0.1061     0.1056
+3     0.0266     0.0255     0.0324     0.0779     0.0882     0.0880
+4     0.0180     0.0168     0.0240     0.0601     0.0708     0.0707
+5     0.0098\*   0.0087\*   0.0157\*   0.0429     0.0541     0.0537
+6     0.0053     0.0073     0.0079     0.0268     0.0388     0.0374
+7     0.0127     0.0153     0.0063     0.0132\*   0.0255\*   0.0226\*
+8     0.0212     0.0240     0.0137     0.0269     0.0251     0.0151
+9     0.0299     0.0331     0.0218     0.0433     0.0409     0.0294
+10    0.0389     0.0423     0.0303     0.0607     0.0581     0.0454
+11    0.0479     0.0517     0.0388     0.0787     0.0760     0.0622
+12    0.0569     0.0610     0.0474     0.0969     0.0943     0.0795
+13    0.0660     0.0705     0.0561     0.1153     0.1129     0.0969
+14    0.0751     0.0799     0.0647     0.1338     0.1316     0.1145
+15    0.0842     0.0894     0.0734     0.1524     0.1506     0.1322
 ===== ========== ========== ========== ========== ========== ==========
 
-At tt the model's column follows the transistor search of ``doc/trim.rst`` within 0.005 C
-at every code of both ranges. The model puts the best range-1 code at 8, where the
-transistor search chose 7. The two codes differ by 0.0036 C in the model and by 0.0006 C in
-the transistors, both inside the model's agreement, so the held code stays at 7.
+At tt the model's column follows the transistor search of ``doc/trim.rst`` within 0.004 C
+at every code of range 1 and within 0.008 C on range 2, with the largest differences at the lowest codes.
+The model puts the best range-1 code at 6, where the transistor search chose 5. The two
+codes differ by 0.0045 C in the model and by 0.0009 C in the transistors, so the held code
+stays at 5. Both agree on code 7 for range 2.
 
 6 Blocks behind a corner's curve
 --------------------------------
 
-Range 2 bows 0.14 C at ff_cold against 0.04 C at tt, on the same code. The model can tell
-which block carries the difference, because each block enters it as its own curves. The
-table below is the output of ``python3 benches/model_bench.py blocks`` on the runs of
-``make model_plot``. Each line gives the nonlinearity of the ff_cold or ss_hot run at the
-held codes, with one block's curves taken from the tt run, and the last line is the tt run.
+The model can tell which block carries the difference between a corner's curve and the tt
+curve, because each block enters it as its own curves. The table below is the output of
+``python3 benches/model_bench.py blocks`` on the runs of ``make model_plot``. Each line
+gives the nonlinearity of the ff_cold or ss_hot run at the held codes, with one block's
+curves taken from the tt run, and the last line is the tt run.
 
 =============================== ======== ======== ======== ========
 Block taken from tt             ff_cold  ff_cold  ss_hot   ss_hot
                                 range 1  range 2  range 1  range 2
 =============================== ======== ======== ======== ========
-none                            0.0364   0.1436   0.0096   0.0592
-excitation                      0.0373   0.1452   0.0099   0.0617
-amplifier                       0.0180   0.0514   0.0116   0.0555
-bandgap                         0.0295   0.1312   0.0069   0.0568
-summer                          0.0365   0.1436   0.0099   0.0606
-all (the tt run)                0.0126   0.0419   0.0126   0.0419
+none                            0.0157   0.0226   0.0087   0.0255
+excitation                      0.0165   0.0241   0.0083   0.0206
+amplifier                       0.0157   0.0228   0.0087   0.0254
+bandgap                         0.0088   0.0143   0.0106   0.0190
+summer                          0.0158   0.0226   0.0083   0.0245
+all (the tt run)                0.0098   0.0132   0.0098   0.0132
 =============================== ======== ======== ======== ========
 
-At ff_cold the instrumentation amplifier carries almost all of the extra bow. With its
-tt curves in place, range 2 falls from 0.144 C to 0.051 C, while the bandgap's tt curve
-removes only 0.012 C. In the amplifier's curves of the same runs, the gain G falls by
-0.20 % from 0 to 125 C at ff_cold and by 0.10 % at tt, and VIA0 rises by 0.58 mV and
-0.30 mV. Both changes grow faster than linearly above 75 C, so they bend VO at the hot end.
-At ss_hot no single block stands out. The range-2 mismatch samples that miss 0.2 C at
-ff_cold in ``doc/sweep.rst`` start from this 0.14 C.
+With the first two-stage amplifier, range 2 bowed 0.144 C at ff_cold against 0.042 C at tt,
+and the amplifier's tt curves alone brought ff_cold down to 0.051 C, because its gain G fell
+by 0.20 % from 0 to 125 C there and by 0.10 % at tt (``doc/failures.rst``, 8.1). With the
+cascoded first stage, G changes by 0.0017 % at ff_cold and 0.0018 % at tt
+(``ia_gain_change``), and the amplifier's tt curves move neither range by more than
+0.0002 C. What remains at ff_cold comes mostly from the bandgap, whose tt curve takes range 2
+from 0.023 to 0.014 C.
 
 7 Curves in fine steps
 ----------------------
@@ -199,15 +200,18 @@ the clean design.
 =================================== =========== ==========
 Model figure at tt                  Clean       Faulted
 =================================== =========== ==========
-agree_c (C)                         0.002666    0.0015
-range-1 nonlinearity, code 7 (C)    0.01258     0.1502
-best range-1 code                   8           15
-range-1 untrimmed error (C)         1.143       56.67
-range-2 nonlinearity, code 12 (C)   0.04189     0.2942
+agree_c (C)                         0.003373    0.002139
+range-1 nonlinearity, code 5 (C)    0.009844    0.1509
+best range-1 code                   6           15
+range-1 untrimmed error (C)         1.234       57.09
+range-2 nonlinearity, code 7 (C)    0.01320     0.2927
 =================================== =========== ==========
 
+The clean column is the tt run of ``make model_plot`` and the faulted one the same command
+on the patched copy.
+
 ``model_agreement`` still passes under the fault, because the model and the transistors
-are wrong together. The row that fails is ``r1_nonlinearity`` (0.168 C at ff_cold against
+are wrong together. The row that fails is ``r1_nonlinearity`` (0.150 C at ff_cold against
 0.08 C, in ``signoff run signoff/paula.toml --only faults``).
 
 9 Limits of the model

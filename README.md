@@ -5,13 +5,13 @@ shares its package and temperature with 1 mA, amplifies the element's drop, and 
 VO = 0.5 V + S·T into 10 pF and 100 kohm, with S = 10 mV/C on range 1 (0 to 85 C) and
 5 mV/C on range 2 (0 to 125 C). The element alone bows 0.27 C over range 1 and 0.59 C
 over range 2 (Callendar equation). PAULA cancels that quadratic term with the intrinsic curvature of an on-chip
-Brokaw bandgap cell, weighted by a 4-bit code per range, and leaves 0.011 C on range 1 and
-0.040 C on range 2 at tt (`signoff run signoff/paula.toml`).
+Brokaw bandgap cell, weighted by a 4-bit code per range, and leaves 0.007 C on range 1 and
+0.017 C on range 2 at tt (`signoff run signoff/paula.toml`).
 
 The whole circuit is hand-written SPICE on sg13_hv MOS devices, npn13G2 and rppd
 resistors. The Brokaw cell is drawn (`layout/brokaw.tcl`, `layout/README.rst`) and is
 clean in DRC and LVS. Its area is 96 685 um2 (`brokaw.area_um2`, 217.8 x 444.0 um), and
-the whole circuit is estimated at 1.09 mm2 from its device areas (`make datasheet`,
+the whole circuit is estimated at 1.25 mm2 from its device areas (`make datasheet`,
 `doc/datasheet.rst`, section 7).
 
 ## 1 Block diagram
@@ -41,7 +41,8 @@ on range 2, VREFX. The datasheet is `doc/datasheet.rst`.
 The table below holds every row of both sign-off configurations, each at tt and at its
 worst corner, on the schematic, with the drawn Brokaw cell and from the model. The
 corners are tt, ss at 3.0 V and 0 C and 125 C, and ff at 3.6 V and 0 C, and the mismatch
-rows take 16 fixed-seed samples at tt. The held curvature codes are 7 (range 1) and 12 (range 2) (`doc/trim.rst`).
+rows take 16 fixed-seed samples at each of the four corners. The held curvature codes are 5
+(range 1) and 7 (range 2) (`doc/trim.rst`).
 
 - *Brokaw extracted* is `signoff run signoff/paula.toml`, as CI runs it. Every other
   block is its schematic with estimated wire loads, and the Brokaw cell is its schematic
@@ -60,41 +61,43 @@ rows take 16 fixed-seed samples at tt. The held curvature codes are 7 (range 1) 
   mismatch and predicts none of the transient or loop rows, which read n/a.
 
 `signoff run signoff/paula.toml` and `signoff run signoff/brokaw.toml` both end SIGNOFF
-PASS. The one goal missed in the first is the stretch goal `r1_nonlinearity_stretch`, missed at
-ff_cold (0.03284 C against 0.03 C), which is met at tt, ss_hot and ss_cold.
+PASS, and every row of the first, stretch rows included, is met at every corner and sample.
 
 | Row | Limit | tt, schematic | Worst, schematic | tt, Brokaw extracted | Worst, Brokaw extracted | tt, model | Worst, model |
 |---|---|---|---|---|---|---|---|
-| r1_nonlinearity | ≤ 0.08 C | 0.01067 | 0.03284 (ff_cold) | 0.01067 | 0.03284 (ff_cold) | 0.01258 | 0.03642 (ff_cold) |
-| r1_nonlinearity_mismatch | ≤ 0.08 C | 0.01954 | 0.01954 (tt sample 15) | 0.01954 | 0.01954 (tt sample 15) | n/a |  |
-| r1_nonlinearity_stretch | ≤ 0.03 C (stretch) | 0.01067 | 0.03284 (ff_cold) | 0.01067 | 0.03284 (ff_cold) | 0.01258 | 0.03642 (ff_cold) |
-| r2_nonlinearity | ≤ 0.2 C | 0.04042 | 0.1399 (ff_cold) | 0.04042 | 0.1399 (ff_cold) | 0.04189 | 0.1436 (ff_cold) |
-| r2_nonlinearity_mismatch | ≤ 0.2 C | 0.06787 | 0.06787 (tt sample 8) | 0.06787 | 0.06787 (tt sample 8) | n/a |  |
-| lf_noise | ≤ 15 mC rms | 2.458 | 3.394 (ss_hot) | 2.458 | 3.394 (ss_hot) | 2.458 | 3.375 (ss_hot) |
-| lf_noise_stretch | ≤ 6 mC rms (stretch) | 2.458 | 3.394 (ss_hot) | 2.458 | 3.394 (ss_hot) | 2.458 | 3.375 (ss_hot) |
-| spot_noise | ≤ 25 nV/rtHz | 17.08 | 22.2 (ss_hot) | 17.08 | 22.2 (ss_hot) | 17.12 | 22.15 (ss_hot) |
-| range_settling | ≤ 200 us | 1.513 | 1.742 (ss_hot temp=125) | 1.451 | 1.713 (ss_hot temp=125) | n/a |  |
-| supply_shift | ≤ 0.3 C | 0.03284 | 0.03639 (ff_cold temp=25) | 0.03284 | 0.03639 (ff_cold temp=25) | n/a |  |
+| r1_nonlinearity | ≤ 0.08 C | 0.007293 | 0.0125 (ff_cold) | 0.007293 | 0.0125 (ff_cold) | 0.009844 | 0.0157 (ff_cold) |
+| r1_nonlinearity_mismatch | ≤ 0.08 C | 0.02021 | 0.02728 (ff_cold sample 8) | 0.02021 | 0.02728 (ff_cold sample 8) | n/a |  |
+| r1_nonlinearity_stretch | ≤ 0.03 C (stretch) | 0.007293 | 0.0125 (ff_cold) | 0.007293 | 0.0125 (ff_cold) | 0.009844 | 0.0157 (ff_cold) |
+| r2_nonlinearity | ≤ 0.2 C | 0.01681 | 0.0217 (ss_hot) | 0.01681 | 0.0217 (ss_hot) | 0.0132 | 0.02549 (ss_hot) |
+| r2_nonlinearity_mismatch | ≤ 0.2 C | 0.03606 | 0.05625 (ss_hot sample 8) | 0.03606 | 0.05625 (ss_hot sample 8) | n/a |  |
+| lf_noise | ≤ 15 mC rms | 2.432 | 3.357 (ss_hot) | 2.432 | 3.357 (ss_hot) | 2.431 | 3.332 (ss_hot) |
+| lf_noise_stretch | ≤ 6 mC rms (stretch) | 2.432 | 3.357 (ss_hot) | 2.432 | 3.357 (ss_hot) | 2.431 | 3.332 (ss_hot) |
+| spot_noise | ≤ 25 nV/rtHz | 16.67 | 21.62 (ss_hot) | 16.67 | 21.62 (ss_hot) | 16.7 | 21.56 (ss_hot) |
+| range_settling | ≤ 200 us | 1.393 | 1.584 (ss_hot temp=125) | 1.384 | 1.544 (ss_hot temp=125) | n/a |  |
+| supply_shift | ≤ 0.3 C | 0.02942 | 0.03286 (ff_cold temp=25) | 0.02942 | 0.03286 (ff_cold temp=25) | n/a |  |
 | supply_current | ≤ 3.8 mA | 3.533 | 3.533 (tt) | 3.533 | 3.533 (tt) | n/a |  |
-| function_r1_typical | ≤ 2.5 C | 1.062 | 1.062 (tt) | 1.062 | 1.062 (tt) | 1.143 | 1.143 (tt) |
-| function_r2_typical | ≤ 2.5 C | 1.375 | 1.375 (tt) | 1.375 | 1.375 (tt) | 1.221 | 1.221 (tt) |
-| function_r1 | ≤ 8 C | 1.062 | 5.711 (ff_cold) | 1.062 | 5.711 (ff_cold) | 1.143 | 5.785 (ss_hot) |
-| function_r2 | ≤ 8 C | 1.375 | 7.28 (ss_hot) | 1.375 | 7.28 (ss_hot) | 1.221 | 7.486 (ss_hot) |
-| startup_time | ≤ 200 us | 5.617 | 9.072 (ss_cold tramp=10u) | 5.436 | 9.335 (ss_cold tramp=10u) | n/a |  |
-| startup_state | ≤ 8 C | 1.022 | 6.515 (ss_hot tramp=10u) | 1.022 | 6.515 (ss_hot tramp=10u) | n/a |  |
-| vce_startup | ≤ 1.2 V | 0.7721 | 0.8248 (ff_cold tramp=10u) | 0.7736 | 0.8294 (ff_cold tramp=10u) | n/a |  |
+| function_r1_typical | ≤ 2.5 C | 1.311 | 1.311 (tt) | 1.311 | 1.311 (tt) | 1.234 | 1.234 (tt) |
+| function_r2_typical | ≤ 2.5 C | 1.43 | 1.43 (tt) | 1.43 | 1.43 (tt) | 1.222 | 1.222 (tt) |
+| function_r1 | ≤ 8 C | 1.311 | 5.706 (ff_cold) | 1.311 | 5.706 (ff_cold) | 1.234 | 5.61 (ff_cold) |
+| function_r2 | ≤ 8 C | 1.43 | 6.58 (ff_cold) | 1.43 | 6.58 (ff_cold) | 1.222 | 6.347 (ff_cold) |
+| startup_time | ≤ 200 us | 5.923 | 9.079 (ss_cold tramp=10u) | 6.075 | 9.35 (ss_cold tramp=10u) | n/a |  |
+| startup_state | ≤ 8 C | 1.345 | 5.702 (ss_hot tramp=10u) | 1.345 | 5.702 (ss_hot tramp=10u) | n/a |  |
+| vce_startup | ≤ 1.2 V | 0.8042 | 0.8248 (ff_cold tramp=10u) | 0.8077 | 0.8295 (ff_cold tramp=10u) | n/a |  |
 | vce_sweep | ≤ 1.2 V | 0.7968 | 0.803 (ff_cold) | 0.7968 | 0.803 (ff_cold) | n/a |  |
-| pm_excitation | ≥ 45 deg | 84.4 | 83.69 (ff_cold) | 84.4 | 83.69 (ff_cold) | n/a |  |
-| pm_cascode | ≥ 45 deg | 89.07 | 88.88 (ff_cold) | 89.07 | 88.88 (ff_cold) | n/a |  |
-| pm_ia_first | ≥ 45 deg | 65.42 | 57.57 (ff_cold) | 65.42 | 57.57 (ff_cold) | n/a |  |
-| pm_ia_second | ≥ 45 deg | 90.25 | 87.56 (ff_cold) | 90.25 | 87.56 (ff_cold) | n/a |  |
+| pm_excitation | ≥ 45 deg | 84.79 | 84.09 (ff_cold) | 84.79 | 84.09 (ff_cold) | n/a |  |
+| pm_cascode | ≥ 45 deg | 89.08 | 88.88 (ff_cold) | 89.08 | 88.88 (ff_cold) | n/a |  |
+| pm_ia_first | ≥ 45 deg | 68.7 | 66.9 (ff_cold) | 68.7 | 66.9 (ff_cold) | n/a |  |
+| pm_ia_second | ≥ 45 deg | 91 | 89.44 (ff_cold) | 91 | 89.44 (ff_cold) | n/a |  |
 | pm_bandgap | ≥ 45 deg | 66.68 | 60.09 (ff_cold) | 65.42 | 58.46 (ff_cold) | n/a |  |
 | pm_curvature_r1 | ≥ 45 deg | 66.5 | 62.41 (ff_cold) | 66.5 | 62.41 (ff_cold) | n/a |  |
 | pm_curvature_r2 | ≥ 45 deg | 61.41 | 57.01 (ff_cold) | 61.41 | 57.01 (ff_cold) | n/a |  |
-| model_agreement | ≤ 0.02 C | 0.002666 | 0.004112 (ff_cold) | 0.002666 | 0.004112 (ff_cold) | n/a |  |
-| startup_time_hot | ≤ 200 us | 5.886 | 9.072 (ss_hot temp=0 tramp=10u) | 6.036 | 9.335 (ss_hot temp=0 tramp=10u) | n/a |  |
-| startup_state_hot | ≤ 8 C | 1.009 | 6.515 (ss_hot temp=125 tramp=10u) | 1.009 | 6.515 (ss_hot temp=125 tramp=10u) | n/a |  |
-| vce_startup_hot | ≤ 1.2 V | 0.8045 | 0.8248 (ff_cold temp=0 tramp=10u) | 0.8077 | 0.8294 (ff_cold temp=0 tramp=10u) | n/a |  |
+| model_agreement | ≤ 0.02 C | 0.003373 | 0.003671 (ff_cold) | 0.003373 | 0.003671 (ff_cold) | n/a |  |
+| startup_time_hot | ≤ 200 us | 5.923 | 9.079 (ss_hot temp=0 tramp=10u) | 6.075 | 9.35 (ss_hot temp=0 tramp=10u) | n/a |  |
+| startup_state_hot | ≤ 8 C | 1.345 | 6.172 (ff_cold temp=125 tramp=10u) | 1.345 | 6.172 (ff_cold temp=125 tramp=10u) | n/a |  |
+| vce_startup_hot | ≤ 1.2 V | 0.8042 | 0.8248 (ff_cold temp=0 tramp=10u) | 0.8077 | 0.8295 (ff_cold temp=0 tramp=10u) | n/a |  |
+| pm_ia_first_ends | ≥ 50 deg | 68.7 | 62.72 (ff_cold temp=125) | 68.7 | 62.72 (ff_cold temp=125) | n/a |  |
+| pm_ia_second_ends | ≥ 50 deg | 91 | 89.44 (ff_cold temp=0) | 91 | 89.44 (ff_cold temp=0) | n/a |  |
+| ia_gain_change | ≤ 0.01 % | 0.0018 | 0.0018 (tt) | 0.0018 | 0.0018 (tt) | 0.0018 | 0.0018 (tt) |
 | pm_bandgap_drawn (`brokaw.toml`, cell alone) | ≥ 45 deg | 66.51 | 59.92 (ff_cold) | 65.79 | 58.93 (ff_cold) | n/a |  |
 
 ![VO and its endpoint nonlinearity at tt](doc/vo_curve.png)
@@ -127,7 +130,8 @@ make test     # the Brokaw layout, signoff run on every configuration in signoff
 | `make picture` | `doc/brokaw_layout.png` from the GDS |
 | `make BENCH CORNER=ss_hot` | one testbench at one corner through `signoff sim` |
 | `make trim` | curvature code search over all 16 codes of both ranges at tt (`doc/trim.rst`) |
-| `make sweep` | code search and 200-sample mismatch records of both linearity testbenches at tt and ff_cold (`doc/sweep.rst`, about 45 minutes on 3 cores) |
+| `make sweep` | code search and 200-sample mismatch records of both linearity testbenches at tt and ff_cold, and of range 2 at the ss_rcbcs crossing (`doc/sweep.rst`, about 40 minutes with `JOBS=4`) |
+| `make spread` | VO's spread at 0 C over mismatch split by block, with 16 samples at tt (`doc/spread.rst`) |
 | `make review` | the runs named by the design review (`doc/design_review.rst`) |
 | `make plot` | `make`, then `doc/vo_curve.png` |
 | `make model_plot` | the model testbench at tt, ff_cold and ss_hot, then `doc/model_nonlinearity.png` and the model's code table (`doc/model.rst`) |
@@ -176,5 +180,6 @@ the project writes no second checker for a check that signoff makes. The item st
 | `doc/design_review.rst` | review findings, fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | blocks at the crossings of the supply and temperature ranges, and mismatch at ff_cold |
-| `doc/sweep.rst` | yield, mean, sigma and worst sample of both linearity testbenches over mismatch at tt and ff_cold, with the code search |
+| `doc/sweep.rst` | yield, mean, sigma and worst sample of both linearity testbenches over mismatch at tt and ff_cold and of range 2 at ss_rcbcs, with the code search |
+| `doc/spread.rst` | VO's spread at 0 C over mismatch, split by block with the model's weights |
 | `layout/README.rst` | the drawn Brokaw cell: floorplan, strap resistances, checks |
