@@ -23,21 +23,12 @@ def folder(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_linearity_figures(folder):
-    temperature = numpy.arange(0.0, 86.0)
-    bow = 1e-4 * temperature * (85 - temperature) / (42.5 * 42.5)
-    output = 0.503 + 0.010 * temperature + bow
-    vbg = numpy.full_like(temperature, 1.045)
-    idd = numpy.full_like(temperature, -3.0e-3)
-    write(folder, "lin_r1.txt", temperature, output, vbg, idd)
-    figures = post.lin(1)
-    assert figures["nonlin_c"] == pytest.approx(0.01, rel=0.02)
-    assert figures["error_c"] == pytest.approx(0.31, rel=0.02)
-    assert figures["vo_0c_v"] == pytest.approx(0.503)
+RISING = numpy.arange(0.0, 86.0)
+DOWN_THEN_UP = numpy.concatenate([numpy.arange(27.0, -1.0, -1.0), numpy.arange(28.0, 86.0)])
 
 
-def test_linearity_of_a_sweep_from_27_c_down_then_up(folder):
-    temperature = numpy.concatenate([numpy.arange(27.0, -1.0, -1.0), numpy.arange(28.0, 86.0)])
+@pytest.mark.parametrize("temperature", [RISING, DOWN_THEN_UP], ids=["rising", "down_then_up"])
+def test_linearity_figures(folder, temperature):
     bow = 1e-4 * temperature * (85 - temperature) / (42.5 * 42.5)
     output = 0.503 + 0.010 * temperature + bow
     vbg = numpy.full_like(temperature, 1.045)
