@@ -83,7 +83,7 @@ Cell            Kind    Content
 ``exc_amp``     leaf    folded-cascode amplifier holding RTDN at VREFX
 ``exc_cascode`` leaf    1 mA PMOS source (800u/6u) with a regulated cascode
 ``excitation``  level   the two above
-``ia_amp``      leaf    two-stage amplifier, 24000 um2 PMOS input devices at 100 uA
+``ia_amp``      leaf    telescopic first stage, 24000 um2 PMOS inputs, five 8.2 pF plates
 ``ia_network``  leaf    nine equal 1 kohm rppd units, gain 5
 ``ia``          level   two ``ia_amp`` and the network
 ``bg_core``     leaf    4:32 npn13G2 array, R1/R2 = 22/9 from one rppd unit
@@ -225,6 +225,25 @@ at each of the four corners. The 200-sample record of ``make sweep`` is summariz
 ``doc/sweep.rst`` and in section 5.3. Run E also caught both planted circuit faults and
 ended SIGNOFF PASS. Run S ended SIGNOFF PASS. Runs B and C were not repeated, because the
 Brokaw cell and its testbenches did not change, and CI repeats run B.
+
+5.3 Mismatch record
+~~~~~~~~~~~~~~~~~~~
+
+``make sweep`` runs 200 fixed-seed mismatch samples of the linearity testbenches, outside
+CI. Its record is ``doc/sweep.rst``, and the main figures are given below (extracted).
+
+======================== ========== ======= ================= ======================= ====================
+Set                      Limit      Samples With a figure     Within the limit        Worst
+======================== ========== ======= ================= ======================= ====================
+lin_r1 at tt             0.08 C     200     200               200                     0.0417 C (sample 173)
+lin_r1 at ff_cold        0.08 C     200     200               200                     0.0520 C (sample 173)
+lin_r2 at tt             0.2 C      200     196               196                     0.1105 C (sample 173)
+lin_r2 at ff_cold        0.2 C      200     197               197                     0.1217 C (sample 173)
+lin_r2 at ss_rcbcs       0.2 C      200     198               159                     0.4186 C (sample 173)
+======================== ========== ======= ================= ======================= ====================
+
+The samples without a figure and the untrimmed error over the same samples are listed in
+``doc/sweep.rst`` and in ``signoff/pending``.
 
 6 Curves
 --------

@@ -296,4 +296,7 @@ run signoff/paula.toml`` at the held codes 5 and 7, unless another command is na
        mismatch term fell with the amplifier fix (19 of the third review).
      - minor
      - Gain-change target 0.01 %, and the measured terms are entered.
-     - SWEEP
+     - ``make sweep`` with 200 samples: range 2 at ff_cold within 0.2 C in 197 samples,
+       worst 0.1217 C, and 3 samples without a figure. At the ss_rcbcs crossing 39 of 198
+       samples exceed 0.2 C (worst 0.4186 C) on a nominal 0.152 C that the crossed rppd and
+       npn13G2 cards set. Both stand in ``signoff/pending`` (``doc/failures.rst``, 7.1).

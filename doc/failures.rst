@@ -259,20 +259,30 @@ schematic, at the corner named.
 7 Records outside sign-off
 --------------------------
 
-7.1 Range 2 over mismatch at ff_cold misses 0.2 C in 8 of 200 samples
-   ``make sweep`` gave 192 of 200 samples within 0.2 C at ff_cold, worst 0.2375 C at
-   sample 36, where the 16 samples of ``make mismatch_ff`` had all passed (worst
-   0.1746 C). Every sample passes at tt. The corner starts at 0.140 C without mismatch,
-   and the error model puts most of that in the instrumentation amplifier, whose gain
-   falls by 0.20 % from 0 to 125 C at ff_cold against 0.10 % at tt (``doc/model.rst``,
-   section 6). No fix has been tried yet, and the item stands in ``signoff/pending``.
+7.1 Range 2 over mismatch at ff_cold and at the ss_rcbcs crossing
+   The first ``make sweep`` gave 192 of 200 samples within 0.2 C at ff_cold, worst
+   0.2375 C, because the instrumentation amplifier's gain fell 0.20 % from 0 to 125 C
+   there. With the cascoded first stage (8.1), 197 of 200 samples are within 0.2 C, worst
+   0.1217 C, and three gave no figure: sample 81 found no operating point at 27 C, sample
+   153 found two operating points at 27 C that differ (8.6), and sample 193 settled with VBG
+   at 0.996 to 1.012 V, under the 1.0 V window that the reader takes as a working cell, as
+   it did with the earlier start. At the ss_rcbcs crossing, which pairs ss MOS and 3.0 V
+   with bcs rppd and MIM cards and the wcs npn13G2 card, range 2 starts at 0.152 C without
+   mismatch, and 39 of 198 samples exceed 0.2 C, worst 0.4186 C (sample 173, also the worst
+   at ff_cold). The ``parts`` study of ``make crossings`` gives range 2 0.025 C with the bcs
+   rppd card alone and 0.015 C with the wcs npn13G2 card alone (``doc/crossings.rst``,
+   Table 15), so the bow comes from the two cards together. The model was not run at this
+   corner, so the bow is not split by block. No fix has been tried for it, and the item
+   stands in ``signoff/pending``.
 
 7.2 Untrimmed error over mismatch
-   ``make sweep`` gave the untrimmed error within 8 C in 42 to 58 % of the samples, worst
-   39.85 C, because VO at 0 C spreads with a sigma of 71 mV on range 1 and 41 mV on range
-   2. Sign-off holds the untrimmed error at the corners without mismatch, where it is met.
-   The spread has not been split by block yet, and no fix has been tried. The item stands
-   in ``signoff/pending``.
+   ``make sweep`` gives the untrimmed error within 8 C in 125 and 109 of 200 samples of
+   range 1 at tt and ff_cold and in 94 of 197 of range 2 at ff_cold, because VO at 0 C spreads with a sigma of
+   71 mV on range 1 and 36 mV on range 2. ``make spread`` splits that spread by block
+   (``doc/spread.rst``) and puts 99.7 % of it in VBG, which the per-instance IS draw of the
+   npn13G2 array explains. Sign-off holds the untrimmed error at the corners without
+   mismatch, where it is met. No fix has been tried, and the item stands in
+   ``signoff/pending``.
 
 7.3 The summer's block deck under mismatch
    In ``make spread`` (16 samples at tt), the ``model`` testbench's summer deck
@@ -356,4 +366,11 @@ schematic, at the corner named.
    fallback's state satisfies the DC equations within ngspice's tolerances, and the same
    kind of difference, 1.7 mV of VBG between two wirings that are equal at DC, was seen in
    a mismatch sample of ``lin_r1`` (8.2). signoff marks every run that used the fallback,
-   and a whole ``signoff run`` lists them. No fix has been tried yet.
+   and a whole ``signoff run`` lists them. The linearity testbenches find the 27 C point
+   twice, and their reader fails when the two differ. In the final ``make sweep`` that
+   happened in samples 65 and 123 of range 2 at tt, where VO at 27 C differs by 7.3 and
+   9.8 mV and VBG by 1.6 and 2.2 mV, in sample 153 at ff_cold and 167 at ss_rcbcs, and in
+   the sweep's own code search of range 1 at code 12 at tt without mismatch. The whole
+   ``signoff run`` met none of them. The circuit therefore has two DC states near 27 C in
+   some cases, which differ mainly in VBG, and the testbenches now report that instead of
+   taking one of them. No fix has been tried yet.

@@ -53,12 +53,14 @@ rows take 16 fixed-seed samples at each of the four corners. The held curvature 
   (`signoff run` of a copy of `signoff/paula.toml` without its `[[cell]]` entry).
 - `pm_bandgap_drawn` is `signoff run signoff/brokaw.toml`: the cell alone, simulated
   from Magic's own extraction, with its bias and summer load. Its schematic column is
-  `signoff sim signoff/brokaw.toml stab_bg` before the cell was drawn.
+  `signoff sim signoff/brokaw.toml stab_bg` before the cell was drawn. The cell did not
+  change with the amplifier, and these two runs were not repeated for this table.
 - *Model* is the error-and-noise model's own figure at the held codes, printed by the
   `model` testbench in the same run (`doc/model.rst`). It is the same with and without the
   cell's wiring capacitance (`signoff sim` of both configurations at all four corners),
   and the run without it gives the schematic column of `model_agreement`. The model has no
   mismatch and predicts none of the transient or loop rows, which read n/a.
+  `ia_gain_change` is the model's own figure, from its amplifier curves, in every column.
 
 `signoff run signoff/paula.toml` and `signoff run signoff/brokaw.toml` both end SIGNOFF
 PASS, and every row of the first, stretch rows included, is met at every corner and sample.
@@ -143,19 +145,23 @@ make test     # the Brokaw layout, signoff run on every configuration in signoff
 
 The parts below are not built yet or not met, and stand in `signoff/pending`.
 
-- The stretch goal `r1_nonlinearity_stretch` (0.03 C) is missed at ff_cold, at 0.03284 C
-  with the code held at 7. The model puts ff_cold's own best code at 11 (0.0122 C,
-  `doc/model.rst`, section 5), but the row holds one code at every corner.
-- Over 200 mismatch samples at ff_cold (`make sweep`, `doc/sweep.rst`), range 2 misses
-  0.2 C in 8 samples (worst 0.2375 C). Sign-off takes its mismatch samples at tt, where all
-  200 pass. The error model puts most of ff_cold's bow in the instrumentation amplifier
-  (`doc/model.rst`, section 6).
-- Over the same samples the untrimmed error stays within 8 C in only 42 to 58 % of them,
-  because VO at 0 C spreads with a sigma of 71 mV on range 1. Sign-off judges the untrimmed
-  error at the corners without mismatch, where it is met.
+- Over 200 mismatch samples (`make sweep`, `doc/sweep.rst`), range 2 stays within 0.2 C
+  in 197 samples at ff_cold (worst 0.1217 C), and 3 samples give no figure. At the
+  ss_rcbcs crossing, where the rppd and npn13G2 cards sit at opposite corners, range 2
+  starts at 0.152 C without mismatch, and 39 of 198 samples exceed 0.2 C (worst 0.4186 C).
+  The locked rows' 16 samples at each of the four corners all pass.
+- Over the same samples the untrimmed error stays within 8 C in only about half of them,
+  because VO at 0 C spreads with a sigma of 71 mV on range 1, almost all of it from the
+  npn13G2 array's IS mismatch (`doc/spread.rst`). Sign-off judges the untrimmed error at
+  the corners without mismatch, where it is met.
 - The untrimmed error misses 8 C where the rppd and npn13G2 cards sit at opposite
   corners, which are not sign-off corners (`make crossings`, `doc/crossings.rst`,
   section 4). Every other row holds at the crossings.
+
+The whole circuit can settle in two DC states near 27 C that differ by up to 2.2 mV in VBG
+(`doc/failures.rst`, 8.6). The linearity testbenches find the 27 C point twice and fail
+when the two differ, which happened in 5 of the 1000 samples of `make sweep` and at one
+code of its code search, and in no run of `signoff run`. No fix has been tried yet.
 
 The whole-circuit rows simulate the Brokaw cell as its schematic devices with its
 extracted wiring capacitance, not as Magic's flat device list, because ngspice finds no
@@ -181,5 +187,5 @@ the project writes no second checker for a check that signoff makes. The item st
 | `doc/failures.rst` | design failures met, with cause and fix |
 | `doc/crossings.rst` | blocks at the crossings of the supply and temperature ranges, and mismatch at ff_cold |
 | `doc/sweep.rst` | yield, mean, sigma and worst sample of both linearity testbenches over mismatch at tt and ff_cold and of range 2 at ss_rcbcs, with the code search |
-| `doc/spread.rst` | VO's spread at 0 C over mismatch, split by block with the model's weights |
+| `doc/spread.rst` | VO's spread at 0 C over mismatch, split by block with the model's weights (16 samples, run before the amplifier's first stage was cascoded) |
 | `layout/README.rst` | the drawn Brokaw cell: floorplan, strap resistances, checks |
