@@ -23,8 +23,7 @@ def sweep(folder):
     if len(found) != 1:
         raise measure.MeasureError(f"{folder}: expected one tt run of a linearity bench, found {len(found)}")
     number = int(os.path.basename(found[0])[len("lin_r")])
-    temperature, vectors = measure.real_vectors(found[0], measure.read_table(found[0]).shape[0] // 2)
-    temperature, (output, *_) = measure.rising(temperature, vectors, found[0])
+    temperature, (output, *_) = measure.sweep_file(found[0])
     return number, temperature, output
 
 

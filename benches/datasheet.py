@@ -242,8 +242,7 @@ def run_file(folder, bench, corner, name):
 def curve(folder, number, corner):
     """Temperature and VO of one linearity run."""
     path = run_file(folder, f"lin_r{number}", corner, f"lin_r{number}.txt")
-    temperature, vectors = measure.real_vectors(path, measure.read_table(path).shape[0] // 2)
-    temperature, (output, *_) = measure.rising(temperature, vectors, path)
+    temperature, (output, *_) = measure.sweep_file(path)
     return temperature, output
 
 

@@ -88,6 +88,12 @@ def rising(scale, vectors, what):
     return scale, [vector[keep] for vector in vectors]
 
 
+def sweep_file(path):
+    """Scale and every vector of a wrdata file of a DC sweep, in rising order of the scale."""
+    scale, vectors = real_vectors(path, read_table(path).shape[0] // 2)
+    return rising(scale, vectors, path)
+
+
 # ------------------------------------------------------------------------------
 # Loop gain and phase margin
 # ------------------------------------------------------------------------------

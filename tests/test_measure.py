@@ -303,3 +303,15 @@ def test_rising_keeps_a_point_written_twice_once():
 def test_rising_two_values_at_a_point_or_short_sweep_fails(scale, vector):
     with pytest.raises(measure.MeasureError):
         measure.rising(scale, [vector], "t")
+
+
+def test_sweep_file_sorts_a_split_wrdata_file(tmp_path):
+    path = tmp_path / "lin.txt"
+    path.write_text(" 1.0 5.0 1.0 -5.0\n 0.0 4.0 0.0 -4.0\n 1.0 5.0 1.0 -5.0\n 2.0 6.0 2.0 -6.0\n")
+    scale, (first, second) = measure.sweep_file(str(path))
+    assert list(scale) == [0, 1, 2] and list(first) == [4, 5, 6] and list(second) == [-4, -5, -6]
+
+
+def test_sweep_file_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.sweep_file(str(tmp_path / "lin.txt"))
