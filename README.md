@@ -154,6 +154,8 @@ The parts below are not built yet or not met, and stand in `signoff/pending`.
   because VO at 0 C spreads with a sigma of 71 mV on range 1, almost all of it from the
   npn13G2 array's IS mismatch (`doc/spread.rst`). Sign-off judges the untrimmed error at
   the corners without mismatch, where it is met.
+- The instrumentation amplifier `ia` is not drawn yet, so the locked row
+  `pm_ia_first_drawn` (`signoff/ia.limits.toml`) is in no configuration and has no figure.
 - The untrimmed error misses 8 C where the rppd and npn13G2 cards sit at opposite
   corners, which are not sign-off corners (`make crossings`, `doc/crossings.rst`,
   section 4). Every other row holds at the crossings.
