@@ -11,13 +11,13 @@ import os
 import re
 import statistics
 import sys
-import textwrap
 
 import crossings
 import model_bench
 import post
 import sweep
-from crossings import PROJECT, rst
+from crossings import PROJECT
+from sweep import paragraph, table
 from measure import MeasureError
 from model_bench import frontend
 
@@ -300,16 +300,6 @@ SOURCES = {
     "excitation": ("``model``, ``model_exc``", "V(RTDN) - V(VREFX)"),
     "summer":     ("``model``, ``model_sum``", "VO at the nominal VIA, VBG and VREFX"),
 }
-
-
-def paragraph(text):
-    text = textwrap.fill(text.replace("Table ", "Table\u00a0"), 92, break_long_words=False, break_on_hyphens=False)
-    return text.replace("\u00a0", " ")
-
-
-def table(caption, headers, lines):
-    body = "\n".join("   " + line for line in rst(headers, lines).splitlines())
-    return f".. table:: {caption}\n\n{body}"
 
 
 def mv(value):
