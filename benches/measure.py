@@ -215,6 +215,72 @@ def spot(frequency, density, at):
 
 
 # ------------------------------------------------------------------------------
+# Device regions
+# ------------------------------------------------------------------------------
+
+MOS_TYPES = ("nmos", "pmos")
+
+
+def device_table(path):
+    """Device, type, VDS and VDSAT of every line after the header of a region file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as stream:
+        lines = [line.split() for line in stream if line.strip()]
+    if not lines or lines[0] != ["device", "type", "vds", "vdsat"]:
+        raise MeasureError(f"{path}: no header 'device type vds vdsat'")
+    rows, seen = [], set()
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != 4 or words[1] not in MOS_TYPES:
+            raise MeasureError(f"{path}:{number}: not 'device type vds vdsat': {' '.join(words)[:60]}")
+        try:
+            vds, vdsat = float(words[2]), float(words[3])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {words[0]} has no numbers") from None
+        if not (math.isfinite(vds) and math.isfinite(vdsat)) or vdsat <= 0:
+            raise MeasureError(f"{path}:{number}: {words[0]} has VDS {words[2]} and VDSAT {words[3]}")
+        if words[0] in seen:
+            raise MeasureError(f"{path}:{number}: {words[0]} is listed twice")
+        seen.add(words[0])
+        rows.append((words[0], words[1], vds, vdsat))
+    if not rows:
+        raise MeasureError(f"{path}: lists no device")
+    return rows
+
+
+def least_margin(rows):
+    """The device with the least VDS - VDSAT, and that margin."""
+    if not rows:
+        raise MeasureError("no device to judge")
+    device, _, vds, vdsat = min(rows, key=lambda row: row[2] - row[3])
+    return device, vds - vdsat
+
+
+def swing_margin(output, devices, low, high):
+    """Least VDS - VDSAT over the points where the output lies in low to high.
+
+    devices maps a name to its VDS and VDSAT vectors on the output's points. The sweep must
+    carry the output past both ends. Returns the device, the output there and the margin."""
+    output = numpy.asarray(output, dtype=float)
+    if not low < high:
+        raise MeasureError("the output window is empty")
+    if output.min() > low or output.max() < high:
+        raise MeasureError(f"the output runs {output.min():.3f} to {output.max():.3f} V, not past {low:g} and {high:g} V")
+    inside = (output >= low) & (output <= high)
+    if not devices:
+        raise MeasureError("no device to judge")
+    worst = None
+    for name, (vds, vdsat) in devices.items():
+        margin = numpy.asarray(vds, dtype=float) - numpy.asarray(vdsat, dtype=float)
+        if margin.shape != output.shape:
+            raise MeasureError(f"{name}: {margin.size} points, not {output.size}")
+        index = numpy.flatnonzero(inside)[numpy.argmin(margin[inside])]
+        if worst is None or margin[index] < worst[2]:
+            worst = (name, float(output[index]), float(margin[index]))
+    return worst
+
+
+# ------------------------------------------------------------------------------
 # Result lines of signoff sim
 # ------------------------------------------------------------------------------
 

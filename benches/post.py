@@ -2,7 +2,7 @@
 # post.py   figures of the whole-circuit testbenches
 # ==============================================================================
 #
-# Usage: python3 benches/post.py BENCH   (lin_r1 lin_r2 noise settle supply current startup)
+# Usage: python3 benches/post.py BENCH   (lin_r1 lin_r2 noise settle supply current startup region swing)
 # Every bench reads what its deck wrote in $SIGNOFF_DIR and prints nothing unless the
 # circuit reached its working state.
 
@@ -18,6 +18,7 @@ PEDESTAL = 0.5
 VBG_WINDOW = (1.0, 1.4)
 IDD_MIN = 1.5e-3
 STEADY = 5e-6
+SWING = (0.2, 1.6)
 
 
 def path(name):
@@ -144,8 +145,41 @@ def startup():
             "vce_max_v": vce}
 
 
+def region():
+    """Operating point at the end of a sweep from 27 C: least VDS - VDSAT and the device that sets it."""
+    _, (temperature, vbg, idd) = measure.real_vectors(path("region_state.txt"), 3)
+    wanted = os.environ.get("SIGNOFF_TEMP")
+    if wanted is None:
+        raise measure.MeasureError("SIGNOFF_TEMP is not set, so the end of the sweep can't be checked")
+    if abs(temperature[-1] - float(wanted)) > 0.01:
+        raise measure.MeasureError(f"the sweep ends at {temperature[-1]:g} C, not at the run's {wanted} C")
+    check_working(vbg[-1:], -idd[-1:])
+    rows = measure.device_table(path("region.txt"))
+    device, margin = measure.least_margin(rows)
+    with open(path("region_margins.txt"), "w") as table:
+        for name, kind, vds, vdsat in sorted(rows, key=lambda row: row[2] - row[3]):
+            table.write(f"{name:36s} {kind}  vds {vds:8.4f}  vdsat {vdsat:7.4f}  margin {vds - vdsat:8.4f}\n")
+    print(f"least margin {margin * 1e3:.1f} mV at {device}, {temperature[-1]:g} C, of {len(rows)} devices")
+    return {"margin_v": margin}
+
+
+def swing():
+    """Summer output devices over VO from 0.2 to 1.6 V, on both ranges."""
+    worst = None
+    for number in (1, 2):
+        _, (output, nmos_vds, nmos_vdsat, pmos_vds, pmos_vdsat) = measure.real_vectors(path(f"swing_r{number}.txt"), 5)
+        devices = {"xmn2": (nmos_vds, nmos_vdsat), "xmp2": (pmos_vds, pmos_vdsat)}
+        device, level, margin = measure.swing_margin(output, devices, *SWING)
+        if worst is None or margin < worst[3]:
+            worst = (number, device, level, margin)
+    number, device, level, margin = worst
+    print(f"least margin {margin * 1e3:.1f} mV at {device}, VO {level:.3f} V, range {number}")
+    return {"margin_v": margin}
+
+
 BENCHES = {"lin_r1": lambda: lin(1), "lin_r2": lambda: lin(2), "noise": noise, "settle": settle,
-           "supply": supply, "current": current, "startup": startup}
+           "supply": supply, "current": current, "startup": startup, "region": region,
+           "swing": swing}
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
