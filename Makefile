@@ -30,7 +30,10 @@ all: layout
 # Tests: every configuration, then the own tests
 # ------------------------------------------------------------------------------
 
-test: layout signoff pytest
+# The open list is printed at the end whatever the outcome, so every log holds it.
+test: layout
+	@status=0; $(MAKE) --no-print-directory signoff pytest || status=$$?; \
+	  echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 signoff: layout $(ANNOTATED)
 	@for config in $(CONFIGS); do \
