@@ -183,18 +183,21 @@ CROSS_RUNS = $(shell $(PYTHON) benches/crossings.py runs)
 
 # The table step fails on a run that gave no figure or on a missed limit, after
 # writing build/crossings/tables.rst.
-crossings:
+STUDY_crossings := signoff/crossings.toml
+STUDY_parts     := $(CROSSINGS)/parts.toml
+
+crossings: layout
 	rm -rf $(CROSSINGS)
 	$(PYTHON) benches/crossings.py config $(CROSSINGS)
-	signoff validate $(CROSSINGS)/crossings.toml
-	signoff validate $(CROSSINGS)/parts.toml
+	signoff validate $(STUDY_crossings)
+	signoff validate $(STUDY_parts)
 	$(MAKE) --no-print-directory -j 2 $(addprefix $(CROSSINGS)/logs/,$(addsuffix .log,$(CROSS_RUNS)))
 	$(PYTHON) benches/crossings.py table $(CROSSINGS) $(CROSSINGS)/tables.rst
 
 # one run, logged as STUDY.BENCH.CORNER
 $(CROSSINGS)/logs/%.log:
 	@mkdir -p $(@D)
-	signoff sim $(CROSSINGS)/$(word 1,$(subst ., ,$*)).toml $(word 2,$(subst ., ,$*)) \
+	signoff sim $(STUDY_$(word 1,$(subst ., ,$*))) $(word 2,$(subst ., ,$*)) \
 	  --corner $(word 3,$(subst ., ,$*)) --samples 0 -j 1 --out $(CROSSINGS)/runs/$* \
 	  $(if $(findstring .startup.,$*),--at tramp=10u$(COMMA)1m) > $@.part 2>&1; \
 	  echo "signoff exit $$?" >> $@.part

@@ -4,7 +4,8 @@
 #
 # Usage: python3 benches/crossings.py config FOLDER | runs | table FOLDER FILE.rst
 #        python3 benches/crossings.py mismatch FILE.toml | samples FOLDER FILE.rst
-# A run is STUDY.BENCH.CORNER, and its log is FOLDER/logs/STUDY.BENCH.CORNER.log.
+# A run is STUDY.BENCH.CORNER, and its log is FOLDER/logs/STUDY.BENCH.CORNER.log. The
+# crossings study runs signoff/crossings.toml as committed; config writes the parts study.
 
 import json
 import os
@@ -18,14 +19,7 @@ PROJECT = "signoff/paula.toml"
 LIMITS = "signoff/paula.limits.toml"
 RAMPS = ["10u", "1m"]
 
-# name          process  res, cap  hbt    vdd
-CROSSINGS = [
-    ("ss_3v6",     "ss",    "wcs",    "wcs", 3.6),
-    ("ff_3v0",     "ff",    "bcs",    "bcs", 3.0),
-    ("ss_rcbcs",   "ss",    "bcs",    "wcs", 3.0),
-    ("ff_rcwcs",   "ff",    "wcs",    "bcs", 3.6),
-]
-TEMPERATURES = [("cold", 0), ("hot", 125)]
+CROSSING_CONFIG = "signoff/crossings.toml"
 
 # One kit corner at a time around typical, then the locked and crossed pairings.
 # The benches sweep temperature themselves, so 27 C only names the run.
@@ -42,7 +36,8 @@ PARTS = [
 ]
 
 STUDIES = {
-    "crossings": ["stab_exc", "stab_ia", "stab_bg", "stab_sum", "bg_temp", "startup", "lin_r1", "lin_r2", "current"],
+    "crossings": ["stab_exc", "stab_ia", "stab_bg", "stab_sum", "bg_temp", "startup", "lin_r1", "lin_r2",
+                  "region", "swing", "current"],
     "parts":     ["bg_temp", "lin_r1", "lin_r2", "bg_dv"],
 }
 
@@ -65,6 +60,8 @@ FIGURES = {
     "lin_r1":   ["nonlin_c", "error_c", "vo_0c_v"],
     "lin_r2":   ["nonlin_c", "error_c", "vo_0c_v", "vce_max_v"],
     "current":  ["idd_ma"],
+    "region":   ["margin_v"],
+    "swing":    ["margin_v"],
     "bg_dv":    ["vbg_27_v", "vbg_bow_r1_mv", "dv_27_mv", "dv_bow_r1_mv"],
 }
 
@@ -94,16 +91,42 @@ def corner(name, process, passive, hbt, vdd, temperature):
 
 def corners(study):
     if study == "crossings":
-        return [corner(f"{name}_{suffix}", process, passive, hbt, vdd, temperature)
-                for name, process, passive, hbt, vdd in CROSSINGS for suffix, temperature in TEMPERATURES]
+        found = load(CROSSING_CONFIG).get("corner", [])
+        if not found:
+            raise MeasureError(f"{CROSSING_CONFIG} has no corner")
+        return [dict(entry) for entry in found]
     if study == "parts":
         return [corner(*part, 27) for part in PARTS]
     raise MeasureError(f"no study {study}")
 
 
+def bench_corners(study, bench):
+    """Corners where a bench runs: the crossings its rows name, or every corner where a row names none.
+
+    The parts study runs every bench at every corner."""
+    every = corners(study)
+    if study != "crossings":
+        return every
+    judged = [row for row in load(CROSSING_CONFIG).get("spec", []) if bench_of(row["figure"]) == bench]
+    if not judged or any("corners" not in row for row in judged):
+        return every
+    named = {name for row in judged for name in row["corners"]}
+    unknown = sorted(named - {entry["name"] for entry in every})
+    if unknown:
+        raise MeasureError(f"a row of {bench} in {CROSSING_CONFIG} names no corner of it: {', '.join(unknown)}")
+    return [entry for entry in every if entry["name"] in named]
+
+
+def study_rows_of(study, folder):
+    """Rows of a study: the committed crossings configuration's, or those of the parts configuration in folder."""
+    if study == "crossings":
+        return load(CROSSING_CONFIG).get("spec", [])
+    return load(os.path.join(folder, f"{study}.toml")).get("spec", [])
+
+
 def runs():
     return [f"{study}.{bench}.{entry['name']}"
-            for study, benches in STUDIES.items() for bench in benches for entry in corners(study)]
+            for study, benches in STUDIES.items() for bench in benches for entry in bench_corners(study, bench)]
 
 
 def bench_of(figure):
@@ -143,6 +166,8 @@ def study_rows(limits, benches):
 
 
 def study_config(project, limits, study):
+    if study != "parts":
+        raise MeasureError(f"{study}: only the parts study is written; the crossings are {CROSSING_CONFIG}")
     config = base(project, limits, STUDIES[study])
     config["name"] = study
     config["corner"] = corners(study)
@@ -246,11 +271,16 @@ def read_log(path):
         return parse_log(stream.read())
 
 
+def judged_at(row, where):
+    """Whether a run without samples at this corner judges the row."""
+    return not row.get("samples") and where in row.get("corners", [where])
+
+
 def collect(folder, study, rows):
     """Figures and verdicts of every run of a study; a run without figure or verdict is a fault."""
     table, verdicts, faults = {}, {}, []
     for bench in STUDIES[study]:
-        for entry in corners(study):
+        for entry in bench_corners(study, bench):
             run = f"{study}.{bench}.{entry['name']}"
             try:
                 figures, found, errors, code = read_log(os.path.join(folder, "logs", f"{run}.log"))
@@ -268,7 +298,7 @@ def collect(folder, study, rows):
                 else:
                     faults.append(f"{run} {ramp}: no figures" if ramp else f"{run}: no figures")
             for row in rows:
-                if bench_of(row["figure"]) != bench:
+                if bench_of(row["figure"]) != bench or not judged_at(row, entry["name"]):
                     continue
                 verdict = found.get(row["name"], "has no verdict")
                 if verdict in ("met", "missed"):
@@ -365,7 +395,7 @@ def bench_table(study, bench, table, verdicts, rows):
     headers = ["Corner"] + (["tramp"] if bench == "startup" else [])
     headers += [name + (f" ({limit_text(limits[name])})" if name in limits else "") for name in names]
     lines = []
-    for entry in corners(study):
+    for entry in bench_corners(study, bench):
         for ramp in ramps:
             figures = table.get((bench, entry["name"], ramp), {})
             lines.append([entry["name"]] + ([ramp] if ramp else []) + [number(figures.get(name), name) for name in names]
@@ -393,7 +423,7 @@ def summary_table(study, table, verdicts, rows):
 def study_tables(folder):
     parts, faults, missed = [".. Generated by benches/crossings.py table; do not edit."], [], set()
     for study, benches in STUDIES.items():
-        rows = load(os.path.join(folder, f"{study}.toml")).get("spec", [])
+        rows = study_rows_of(study, folder)
         table, verdicts, found = collect(folder, study, rows)
         faults += found
         missed |= {f"{study}:{name}" for (name, _), verdict in verdicts.items() if verdict == "missed"}
@@ -470,8 +500,7 @@ def main(arguments):
     command, rest = (arguments[0], arguments[1:]) if arguments else ("", [])
     if command == "config" and len(rest) == 1:
         project, limits = load(PROJECT), load(LIMITS)
-        for study in STUDIES:
-            write(os.path.join(rest[0], f"{study}.toml"), toml(study_config(project, limits, study)))
+        write(os.path.join(rest[0], "parts.toml"), toml(study_config(project, limits, "parts")))
     elif command == "mismatch" and len(rest) == 1:
         write(rest[0], toml(mismatch_config(load(PROJECT), load(LIMITS))))
     elif command == "runs" and not rest:

@@ -28,7 +28,7 @@ OWN_BENCHES = [
 ]
 PROJECT_BENCHES = ["lin_r1", "lin_r2", "current"]
 
-# The crossing corners of benches/crossings.py are added for the current alone.
+# The corners of signoff/crossings.toml are added for the current alone.
 CROSSINGS = [entry["name"] for entry in corners("crossings")]
 LOCKED = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 

@@ -25,9 +25,9 @@ from measure import MeasureError
 
 BENCHES = crossings.MISMATCH_BENCHES
 LOCKED = ["tt", "ff_cold"]
-CROSSED = ["ss_rcbcs"]
+CROSSED = ["ss_rcbcs_hot"]
 CORNERS = LOCKED + CROSSED
-SAMPLED = {"tt": BENCHES, "ff_cold": BENCHES, "ss_rcbcs": ["lin_r2"]}
+SAMPLED = {"tt": BENCHES, "ff_cold": BENCHES, "ss_rcbcs_hot": ["lin_r2"]}
 SETS = [f"{bench}.{where}" for where in CORNERS for bench in SAMPLED[where]]
 CODES = "benches/codes.sp"
 REASON = "mismatch records of make sweep, outside sign-off"
@@ -50,13 +50,11 @@ def split(name):
 # ------------------------------------------------------------------------------
 
 def crossed_corner(name):
-    """A crossing of benches/crossings.py as a corner of its own."""
-    found = [entry for entry in crossings.CROSSINGS if entry[0] == name]
+    """A corner of the crossings configuration, taken as it is."""
+    found = [entry for entry in crossings.corners("crossings") if entry["name"] == name]
     if len(found) != 1:
-        raise MeasureError(f"benches/crossings.py has no single crossing {name}")
-
-    # the linearity benches sweep the temperature themselves, so it only names the run
-    return crossings.corner(*found[0], dict(crossings.TEMPERATURES)["cold"])
+        raise MeasureError(f"{crossings.CROSSING_CONFIG} has no single corner {name}")
+    return found[0]
 
 
 def sweep_config(project, limits):
@@ -465,7 +463,7 @@ def summary(folder, samples, command, limits=None, codes=None):
     corner_lines = [[where, corners[where]["process"], corners[where].get("res", "typ"),
                      corners[where].get("hbt", "typ"), f"{corners[where]['vdd']:.1f}", ", ".join(SAMPLED[where])]
                     for where in CORNERS]
-    crossed = [f"{where} is the crossing of the same name in ``benches/crossings.py``, not a corner of the"
+    crossed = [f"{where} is the corner of the same name in ``{crossings.CROSSING_CONFIG}``, not a corner of the"
                f" specification, and only {and_list(SAMPLED[where])} {'are' if len(SAMPLED[where]) > 1 else 'is'}"
                " sampled there." for where in CROSSED]
     misses = [[bench, where, limit["figure"], label, str(len(numbers)), sample_list(numbers)]
@@ -510,7 +508,7 @@ def summary(folder, samples, command, limits=None, codes=None):
         "",
         paragraph(f"Each sample set is run by ``signoff sim {folder}/sweep.toml BENCH --corner CORNER --samples"
                   f" {samples}``. The configuration is written by ``python3 benches/sweep.py config`` from"
-                  f" ``{PROJECT}`` and ``{LIMITS}``, with the crossings taken from ``benches/crossings.py`` and the"
+                  f" ``{PROJECT}`` and ``{LIMITS}``, with the crossings taken from ``{crossings.CROSSING_CONFIG}`` and the"
                   " mismatch rows moved to the corners where their testbench is sampled. ``python3"
                   " benches/sweep.py record`` then keeps one line for every sample, with its figures or the reason"
                   f" it gave none. The code search is ``signoff sim {PROJECT} BENCH --corner tt --samples 0 --at"

@@ -43,12 +43,13 @@ LIMITS = {
 
 def test_crossing_corners():
     table = {corner["name"]: corner for corner in crossings.corners("crossings")}
-    assert len(table) == 8
+    assert len(table) == 14
     assert table["ss_3v6_hot"] == {"name": "ss_3v6_hot", "process": "ss", "vdd": 3.6, "temp": 125,
                                    "res": "wcs", "cap": "wcs", "hbt": "wcs"}
     assert table["ff_3v0_cold"]["vdd"] == 3.0 and table["ff_3v0_cold"]["res"] == "bcs"
-    assert (table["ss_rcbcs_cold"]["res"], table["ss_rcbcs_cold"]["hbt"], table["ss_rcbcs_cold"]["vdd"]) == ("bcs", "wcs", 3.0)
+    assert (table["ss_rcbcs_hot"]["res"], table["ss_rcbcs_hot"]["hbt"], table["ss_rcbcs_hot"]["temp"]) == ("bcs", "wcs", 125)
     assert (table["ff_rcwcs_hot"]["cap"], table["ff_rcwcs_hot"]["hbt"], table["ff_rcwcs_hot"]["vdd"]) == ("wcs", "bcs", 3.6)
+    assert "hbt" not in table["ss_rcbcs_htyp_cold"] and table["ss_rcbcs_htyp_cold"]["res"] == "bcs"
 
 
 def test_part_corners_change_one_kit_corner_at_a_time():
@@ -62,19 +63,30 @@ def test_part_corners_change_one_kit_corner_at_a_time():
 
 def test_runs_cover_every_study_bench_and_corner():
     names = crossings.runs()
-    assert len(names) == 8 * 9 + 9 * 4 == len(set(names))
+    # nine benches at every crossing; the linearity sweeps at the cold one of each of the seven
+    # pairings, and range 2 also at the hot ss crossing where its mismatch row runs
+    assert len(names) == 9 * 14 + 7 + 8 + 9 * 4 == len(set(names))
     assert "crossings.startup.ff_rcwcs_hot" in names and "parts.bg_dv.hbt_bcs" in names
+    assert "crossings.lin_r2.ss_rcbcs_hot" in names and "crossings.lin_r1.ss_rcbcs_hot" not in names
 
 
-def test_crossing_configuration_has_no_include_and_no_locked_corner():
-    config = crossings.study_config(PROJECT, LIMITS, "crossings")
-    assert "include" not in config
-    assert not {"tt", "ff_cold"} & {corner["name"] for corner in config["corner"]}
-    assert [bench["name"] for bench in config["bench"]] == crossings.STUDIES["crossings"]
-    names = [row["name"] for row in config["spec"]]
-    assert names == ["r1_nonlinearity", "startup_time", "vce_sweep", "pm_bandgap", "vce_brokaw_alone"]
-    brokaw = config["spec"][-1]
-    assert brokaw["figure"] == "bg_temp.vce_max_v" and brokaw["max"] == 1.2
+def test_a_row_naming_no_crossing_fails(tmp_path, monkeypatch):
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[corner]]\nname = "a_cold"\nprocess = "tt"\nvdd = 3.0\ntemp = 0\n\n'
+                      '[[spec]]\nname = "r1"\nfigure = "lin_r1.nonlin_c"\nmax = 0.08\ncorners = ["b_cold"]\n')
+    monkeypatch.setattr(crossings, "CROSSING_CONFIG", str(config))
+    with pytest.raises(MeasureError):
+        crossings.bench_corners("crossings", "lin_r1")
+
+
+def test_committed_crossings_have_no_include_and_no_locked_corner():
+    config = crossings.load(crossings.CROSSING_CONFIG)
+    limits = crossings.load(crossings.LIMITS)
+    assert "include" not in config and config["kind"] == "models"
+    assert not {corner["name"] for corner in limits["corner"]} & {corner["name"] for corner in config["corner"]}
+    assert {bench["name"] for bench in config["bench"]} == set(crossings.STUDIES["crossings"])
+    with pytest.raises(MeasureError):
+        crossings.study_config(PROJECT, LIMITS, "crossings")
 
 
 def test_parts_configuration_keeps_only_its_benches_rows():
@@ -83,14 +95,14 @@ def test_parts_configuration_keeps_only_its_benches_rows():
 
 
 def test_configuration_reads_back_unchanged():
-    config = crossings.study_config(PROJECT, LIMITS, "crossings")
+    config = crossings.study_config(PROJECT, LIMITS, "parts")
     assert tomllib.loads(crossings.toml(config)) == config
 
 
 def test_a_bench_missing_from_the_project_fails():
-    project = dict(PROJECT, bench=[bench for bench in PROJECT["bench"] if bench["name"] != "startup"])
+    project = dict(PROJECT, bench=[bench for bench in PROJECT["bench"] if bench["name"] != "bg_dv"])
     with pytest.raises(MeasureError):
-        crossings.study_config(project, LIMITS, "crossings")
+        crossings.study_config(project, LIMITS, "parts")
 
 
 def test_mismatch_rows_move_to_ff_cold():

@@ -47,7 +47,7 @@ def test_configuration_keeps_the_drawn_cell_and_adds_the_own_benches():
         "lin_r1", "lin_r2", "current", "sense", "element_fault", "noise_spectrum"]
     names = [corner["name"] for corner in config["corner"]]
     assert names[:4] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
-    assert names[4:] == datasheet.CROSSINGS and len(names) == 12
+    assert names[4:] == datasheet.CROSSINGS and len(names) == 18
     crossing = next(corner for corner in config["corner"] if corner["name"] == "ss_rcbcs_hot")
     assert crossing == {"name": "ss_rcbcs_hot", "process": "ss", "vdd": 3.0, "temp": 125,
                         "res": "bcs", "cap": "bcs", "hbt": "wcs"}
@@ -72,7 +72,7 @@ def test_configuration_faults():
 
 def test_runs_are_unique():
     names = datasheet.runs()
-    assert len(names) == len(set(names)) == 25
+    assert len(names) == len(set(names)) == 31
     assert "element_fault.ss_hot" in names and "sense.ss_hot" not in names
     assert "current.ff_rcwcs_hot" in names and "lin_r1.ff_rcwcs_hot" not in names
 

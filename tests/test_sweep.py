@@ -327,7 +327,7 @@ def test_summary_with_only_the_error_missed(tmp_path):
                                    {"lin_r1": 7, "lin_r2": 12})
     prose = " ".join(text.split())
     assert "Every sample meets the mismatch row ``r1_nonlinearity_mismatch`` at tt and ff_cold." in prose
-    assert "Every sample meets the mismatch row ``r2_nonlinearity_mismatch`` at tt, ff_cold and ss_rcbcs." in prose
+    assert "Every sample meets the mismatch row ``r2_nonlinearity_mismatch`` at tt, ff_cold and ss_rcbcs_hot." in prose
     assert "The figure error_c is the untrimmed error" in prose
     assert short == ["lin_r1 tt error_c ≤ 2.5 C: 3/4 (75.0 %)", "lin_r1 ff_cold error_c ≤ 2.5 C: 3/4 (75.0 %)"]
 
@@ -349,25 +349,25 @@ def test_long_sample_lists_are_cut():
 # ------------------------------------------------------------------------------
 
 def test_sets_sample_range_2_alone_at_the_crossing():
-    assert sweep.SETS == ["lin_r1.tt", "lin_r2.tt", "lin_r1.ff_cold", "lin_r2.ff_cold", "lin_r2.ss_rcbcs"]
-    assert sweep.split("lin_r2.ss_rcbcs") == ("lin_r2", "ss_rcbcs")
+    assert sweep.SETS == ["lin_r1.tt", "lin_r2.tt", "lin_r1.ff_cold", "lin_r2.ff_cold", "lin_r2.ss_rcbcs_hot"]
+    assert sweep.split("lin_r2.ss_rcbcs_hot") == ("lin_r2", "ss_rcbcs_hot")
     with pytest.raises(MeasureError, match="not a set"):
-        sweep.split("lin_r1.ss_rcbcs")
+        sweep.split("lin_r1.ss_rcbcs_hot")
 
 
-def test_config_takes_the_crossing_from_crossings():
+def test_config_takes_the_crossing_from_the_crossings_configuration():
     config = sweep.sweep_config(PROJECT, LIMITS)
     found = {entry["name"]: entry for entry in config["corner"]}
-    assert list(found) == ["tt", "ff_cold", "ss_rcbcs"]
-    assert found["ss_rcbcs"] == {"name": "ss_rcbcs", "process": "ss", "vdd": 3.0, "temp": 0,
+    assert list(found) == ["tt", "ff_cold", "ss_rcbcs_hot"]
+    assert found["ss_rcbcs_hot"] == {"name": "ss_rcbcs_hot", "process": "ss", "vdd": 3.0, "temp": 125,
                                  "res": "bcs", "cap": "bcs", "hbt": "wcs"}
     corners = {row["name"]: row["corners"] for row in config["spec"]}
     assert corners == {"r1_nonlinearity_mismatch": ["tt", "ff_cold"],
-                       "r2_nonlinearity_mismatch": ["tt", "ff_cold", "ss_rcbcs"]}
+                       "r2_nonlinearity_mismatch": ["tt", "ff_cold", "ss_rcbcs_hot"]}
 
 
 def test_an_unknown_crossing_fails():
-    with pytest.raises(MeasureError, match="no single crossing"):
+    with pytest.raises(MeasureError, match="no single corner"):
         sweep.crossed_corner("ss_nowhere")
 
 
@@ -380,15 +380,15 @@ def test_summary_at_the_crossing(tmp_path):
                                         {"lin_r1": 7, "lin_r2": 12})
     assert faults == []
     lines = [line.split() for line in text.splitlines()]
-    assert ["ss_rcbcs", "ss", "bcs", "wcs", "3.0", "lin_r2"] in lines
-    assert ["lin_r2", "ss_rcbcs", "nonlin_c", "≤", "0.2", "C", "1", "2"] in lines
-    assert ["lin_r2", "ss_rcbcs", "nonlin_c", "4", "0.1150", "0.0915", "0.2500", "2"] in lines
-    assert "lin_r2 ss_rcbcs nonlin_c ≤ 0.2 C: 3/4 (75.0 %)" in short
+    assert ["ss_rcbcs_hot", "ss", "bcs", "wcs", "3.0", "lin_r2"] in lines
+    assert ["lin_r2", "ss_rcbcs_hot", "nonlin_c", "≤", "0.2", "C", "1", "2"] in lines
+    assert ["lin_r2", "ss_rcbcs_hot", "nonlin_c", "4", "0.1150", "0.0915", "0.2500", "2"] in lines
+    assert "lin_r2 ss_rcbcs_hot nonlin_c ≤ 0.2 C: 3/4 (75.0 %)" in short
     prose = " ".join(text.split())
     assert ("The mismatch row ``r2_nonlinearity_mismatch`` is missed by 1 sample at tt and by 1 sample at"
             " ff_cold.") in prose
-    assert "ss_rcbcs is not a corner of the specification, so signoff judges no row there." in prose
+    assert "ss_rcbcs_hot is not a corner of the specification, so signoff judges no row there." in prose
     assert ("signoff judges only the mismatch rows on samples, with 16 samples at tt, ss_hot, ss_cold and"
             " ff_cold.") in prose
     assert "the first 16 samples at tt and ff_cold are those of the rows" in prose
-    assert "ss_rcbcs is the crossing of the same name in ``benches/crossings.py``" in prose
+    assert "ss_rcbcs_hot is the corner of the same name in ``signoff/crossings.toml``" in prose
