@@ -63,7 +63,7 @@ set pmos = ( $pmos xcurv.xnet.xmprl )
 * sweep from 27 C to the run temperature
 * ==============================================================================
 * A first operating point at either end can fail, so the end is reached by a
-* temperature sweep from 27 C at reltol 1e-6, as in the linearity testbenches.
+* temperature sweep from 27 C, as in the linearity testbenches.
 save v(xdut.vbg) v(temperature) i(vdd)
 foreach dev $nmos
   save @n.xdut.{$dev}.nsg13_hv_nmos[vds] @n.xdut.{$dev}.nsg13_hv_nmos[vdss]
@@ -72,7 +72,6 @@ foreach dev $pmos
   save @n.xdut.{$dev}.nsg13_hv_pmos[vds] @n.xdut.{$dev}.nsg13_hv_pmos[vdss]
 end
 
-option reltol=1e-6
 if $temp < 27
   dc temp 27 $temp -1
 else
