@@ -50,9 +50,9 @@ set nmos = ( $nmos xbg.xxcasc_xmc1 xbg.xxcasc_xmc2 xbg.xxamp_xmtail xbg.xxamp_xm
 set pmos = ( $pmos xbg.xxcasc_xmpg xbg.xxamp_xmpn xbg.xxamp_xmla xbg.xxamp_xmo )
 
 * summer amplifier
-* exempt: xmpb, xmna (diodes)
-set nmos = ( $nmos xcurv.xamp.xmnb xcurv.xamp.xmn2 )
-set pmos = ( $pmos xcurv.xamp.xmpt xcurv.xamp.xmp2 xcurv.xamp.xmpa xcurv.xamp.xmpbb )
+* exempt: xmpb, xmna, xmnd (diodes)
+set nmos = ( $nmos xcurv.xamp.xmnb xcurv.xamp.xmn2 xcurv.xamp.xmsa xcurv.xamp.xmsb )
+set pmos = ( $pmos xcurv.xamp.xmpt xcurv.xamp.xmp2 xcurv.xamp.xmps xcurv.xamp.xmpa xcurv.xamp.xmpbb )
 
 * summer network
 * exempt: xmpib, xmpd1, xmpd2, xmpd3 (diodes); xsf2, xsx2, xsb0h to xsb3l (switches);

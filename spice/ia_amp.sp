@@ -2,12 +2,12 @@
 * ia_amp.sp   telescopic two-stage amplifier of the instrumentation amplifier
 * ==============================================================================
 
-.subckt ia_amp VDD VSS INP INN OUT IB
+.subckt ia_amp VDD VSS INP INN OUT IB params: nout=35
 
 * bias input and PMOS sources
 xmp_bias   IB     IB     VDD    VDD    sg13_hv_pmos w=16u   l=1u  ng=1    $ 10 uA unit, low Vdsat for input headroom
 xmp_tail   tail   IB     VDD    VDD    sg13_hv_pmos w=320u  l=1u  ng=20   $ 200 uA
-xmp_out    OUT    IB     VDD    VDD    sg13_hv_pmos w=560u  l=1u  ng=35   $ 350 uA, sources the gain network
+xmp_out    OUT    IB     VDD    VDD    sg13_hv_pmos w={16u*nout} l=1u ng={nout} $ nout units of 10 uA
 
 * PMOS cascode gate
 * The gate is taken from the tail and not from a fixed level, so the pair keeps
@@ -35,8 +35,8 @@ xmn_lb     sink_b mir    VSS    VSS    sg13_hv_nmos w=640u  l=40u ng=32   $ matc
 * output stage
 * With a plain 10 uA bias at ff and 125 C, the first amplifier's output device
 * carries under 70 uA and its gate sets the floor of the cascoded load. The
-* device is kept narrow to raise that gate level, and wide enough to stay
-* saturated near 0.6 mA with OUT at 0.5 V in the second amplifier.
+* device is kept narrow to raise that gate level. The second amplifier's
+* smaller pull-up keeps it near 0.3 mA, so it stays saturated with OUT at 0.5 V.
 xmn_out    OUT    first  VSS    VSS    sg13_hv_nmos w=60u   l=1u  ng=6    $ gate 0.63 V at 67 uA, ff and 125 C
 
 * Miller compensation
