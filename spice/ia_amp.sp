@@ -2,7 +2,10 @@
 * ia_amp.sp   telescopic two-stage amplifier of the instrumentation amplifier
 * ==============================================================================
 
-.subckt ia_amp VDD VSS INP INN OUT IB params: nout=35
+.subckt ia_amp VDD VSS INP INN OUT IB
+
+* pull-up in units of 10 uA, set per instance
+.param nout = 35
 
 * bias input and PMOS sources
 xmp_bias   IB     IB     VDD    VDD    sg13_hv_pmos w=16u   l=1u  ng=1    $ 10 uA unit, low Vdsat for input headroom
