@@ -204,8 +204,10 @@ def device_area(model, settings, params, where):
     return None, 0.0
 
 
-def cell_area(cells, globals_, name, stack=()):
-    """Device area of one cell by kind, counted through its instances, and its leaf count."""
+def cell_area(cells, globals_, name, stack=(), overrides=None, where=""):
+    """Device area of one cell by kind, counted through its instances, and its leaf count.
+
+    overrides are an instance's settings of the cell's own parameters."""
     key = name.lower()
     if key not in cells:
         raise AreaError(f"subcircuit {name} is not defined")
@@ -213,8 +215,14 @@ def cell_area(cells, globals_, name, stack=()):
         raise AreaError(f"subcircuit {name} contains itself")
     cell = cells[key]
     params = dict(globals_)
-    for text, where in cell["params"]:
-        parameters(text, params, where)
+    own = set()
+    for text, place in cell["params"]:
+        parameters(text, params, place)
+        own |= set(split(text.split()[1:])[1])
+    for parameter, value in (overrides or {}).items():
+        if parameter not in own:
+            raise AreaError(f"{where}: {name} has no parameter {parameter}")
+        params[parameter] = value
     total = dict.fromkeys(KINDS, 0.0)
     counts = {}
     for text, where in cell["lines"]:
@@ -232,7 +240,8 @@ def cell_area(cells, globals_, name, stack=()):
             total[kind] += area
             counts[positional[-1]] = counts.get(positional[-1], 0) + 1
             continue
-        inner, inner_counts = cell_area(cells, globals_, positional[-1], stack + (key,))
+        settings = {parameter: evaluate(value, params) for parameter, value in settings.items()}
+        inner, inner_counts = cell_area(cells, globals_, positional[-1], stack + (key,), settings, where)
         for part in KINDS:
             total[part] += inner[part]
         for model_name, count in inner_counts.items():
@@ -247,10 +256,11 @@ def blocks(cells, globals_, top):
         raise AreaError(f"subcircuit {top} is not defined")
     rows = []
     for text, where in cells[key]["lines"]:
-        positional, _ = split(text.split())
+        positional, settings = split(text.split())
         if positional[0][0].lower() != "x":
             continue
-        area, counts = cell_area(cells, globals_, positional[-1], (key,))
+        settings = {parameter: evaluate(value, globals_) for parameter, value in settings.items()}
+        area, counts = cell_area(cells, globals_, positional[-1], (key,), settings, where)
         rows.append((positional[0], positional[-1], area, counts))
     if not rows:
         raise AreaError(f"{top} holds no instance")

@@ -77,6 +77,13 @@ def test_leaves_multiplied_through_the_hierarchy():
     assert area.estimate(rows)["device_um2"] == pytest.approx(7 * unit)
 
 
+def test_instance_sets_the_leaf_parameter():
+    rows = rows_of("area_override")
+    unit = 2 * (10e3 / 250 * 2 + 2 * 0.43)
+    double = 2 * (20e3 / 250 * 2 + 2 * 0.43)
+    assert [row[2]["rppd"] for row in rows] == pytest.approx([double, unit])
+
+
 def test_drawn_cell_ratio_applied_to_the_rest():
     rows = [("x1", "drawn", {"mos": 60.0, "rppd": 40.0, "mim": 0.0, "npn": 0.0}, {}),
             ("x2", "other", {"mos": 10.0, "rppd": 0.0, "mim": 40.0, "npn": 0.0}, {})]
@@ -95,6 +102,11 @@ def test_project_netlist_has_every_block():
     assert [row[1] for row in rows] == ["bias", "excitation", "ia", "brokaw", "curvature"]
     brokaw = rows[3][3]
     assert brokaw["npn13G2"] == 36
+    pull_up = 16 * (1 + 0.38)
+    cells, params = area.read(os.path.join(ROOT, "spice", "ia.sp"))
+    one = area.cell_area(cells, params, "ia_amp", overrides={"nout": 10})[0]["mos"]
+    other = area.cell_area(cells, params, "ia_amp", overrides={"nout": 35})[0]["mos"]
+    assert other - one == pytest.approx(25 * pull_up, rel=0.02)
     assert rows[3][2]["npn"] == pytest.approx(36 * NPN)
 
 
@@ -102,7 +114,7 @@ def test_project_netlist_has_every_block():
 # Inputs that must fail
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["area_garbled", "area_undefined", "area_include"])
+@pytest.mark.parametrize("name", ["area_garbled", "area_undefined", "area_include", "area_override_unknown"])
 def test_bad_netlists_fail(name):
     with pytest.raises(AreaError):
         rows_of(name)
