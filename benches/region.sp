@@ -26,9 +26,9 @@ set nmos = ( $nmos xbias.xmc1 xbias.xmc2 xbias.xmc3 xbias.xmc4 xbias.xmc5 xbias.
 set pmos = ( xbias.xmp1 xbias.xmpc1 xbias.xmp3 )
 
 * excitation amplifier
-* exempt: xmp_bias, xmn_bn, xmn_bc, xmp_bp (diodes)
-set nmos = ( $nmos xexc.xamp.xmn_bp xexc.xamp.xmn_sa xexc.xamp.xmn_sb xexc.xamp.xmn_ca xexc.xamp.xmn_cb )
-set pmos = ( $pmos xexc.xamp.xmp_bn xexc.xamp.xmp_bc xexc.xamp.xmp_tail xexc.xamp.xmp_inp xexc.xamp.xmp_inn )
+* exempt: xmp_bias, xmn_bn (diodes)
+set nmos = ( $nmos xexc.xamp.xmn_sa xexc.xamp.xmn_sb xexc.xamp.xmn_ca xexc.xamp.xmn_cb )
+set pmos = ( $pmos xexc.xamp.xmp_bn xexc.xamp.xmp_tail xexc.xamp.xmp_inp xexc.xamp.xmp_inn )
 set pmos = ( $pmos xexc.xamp.xmp_ma xexc.xamp.xmp_mb xexc.xamp.xmp_ca xexc.xamp.xmp_cb )
 
 * excitation source and booster

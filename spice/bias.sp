@@ -7,8 +7,8 @@
 * beta multiplier, K = 4
 xmp1   a1  vp  VDD VDD sg13_hv_pmos w=32u l=4u ng=4   $ 10 uA, long L for matching
 xmp2   vp  vp  VDD VDD sg13_hv_pmos w=32u l=4u ng=4   $ matches xmp1
-xmpc1  vn  vpc a1  VDD sg13_hv_pmos w=32u l=4u ng=4   $ holds xmp1 at the VSD of xmp2
-xmpc2  vpc vpc vp  VDD sg13_hv_pmos w=32u l=4u ng=4   $ matches xmpc1
+xmpc1  vn  vpc a1  a1  sg13_hv_pmos w=32u l=4u ng=4   $ holds xmp1 at the VSD of xmp2, own well
+xmpc2  vpc vpc vp  vp  sg13_hv_pmos w=32u l=4u ng=4   $ matches xmpc1
 xmn1   vn  vn  VSS VSS sg13_hv_nmos w=8u  l=4u ng=1   $ unit of the 1:4 pair
 xmn2a  vpc vn  rs  VSS sg13_hv_nmos w=8u  l=4u ng=1   $ four units for K = 4
 xmn2b  vpc vn  rs  VSS sg13_hv_nmos w=8u  l=4u ng=1   $ unit, as xmn1
