@@ -3,4 +3,4 @@
 * ==============================================================================
 
 * doc/trim.rst holds the search that chose them
-.param code_r1=5 code_r2=7
+.param code_r1=5 code_r2=6

@@ -33,25 +33,25 @@ the schematic).
 ==== ============== ============== ============== ============== ============== ==============
 Code R1 nonlin (C)  R1 error (C)   R1 VO 0 C (V)  R2 nonlin (C)  R2 error (C)   R2 VO 0 C (V)
 ==== ============== ============== ============== ============== ============== ==============
-0    0.0499         1.698          0.5133         0.1255         1.510          0.5032
-1    0.0410         1.595          0.5126         0.1072         1.461          0.5031
-2    0.0322         1.506          0.5120         0.0890         1.425          0.5030
-3    0.0235         1.428          0.5115         0.0711         1.400          0.5030
-4    0.0150         1.363          0.5112         0.0535         1.389          0.5031
-5    0.0073         1.311          0.5110         0.0366         1.390          0.5032
-6    0.0082         1.272          0.5109         0.0212         1.404          0.5034
-7    0.0159         1.245          0.5109         0.0169         1.430          0.5036
-8    0.0244         1.230          0.5111         0.0320         1.469          0.5039
-9    0.0331         1.228          0.5114         0.0487         1.520          0.5043
-10   0.0420         1.239          0.5118         0.0663         1.585          0.5047
-11   0.0509         1.262          0.5123         0.0842         1.662          0.5052
-12   0.0599         1.300          0.5130         0.1024         1.751          0.5058
-13   0.0689         1.380          0.5138         0.1207         1.853          0.5064
-14   0.0780         1.472          0.5147         0.1391         1.968          0.5071
-15   0.0870         1.577          0.5158         0.1575         2.096          0.5078
+0    0.0467         1.849          0.5142         0.1156         1.712          0.5038
+1    0.0378         1.747          0.5135         0.0973         1.663          0.5036
+2    0.0289         1.657          0.5129         0.0791         1.627          0.5036
+3    0.0202         1.580          0.5125         0.0612         1.603          0.5036
+4    0.0118         1.515          0.5121         0.0438         1.591          0.5036
+5    0.0045         1.463          0.5119         0.0273         1.592          0.5037
+6    0.0103         1.423          0.5118         0.0132         1.606          0.5039
+7    0.0185         1.396          0.5119         0.0241         1.632          0.5041
+8    0.0272         1.381          0.5120         0.0404         1.671          0.5044
+9    0.0361         1.379          0.5123         0.0578         1.723          0.5048
+10   0.0450         1.390          0.5127         0.0757         1.787          0.5052
+11   0.0540         1.413          0.5133         0.0939         1.864          0.5057
+12   0.0631         1.449          0.5140         0.1122         1.954          0.5063
+13   0.0721         1.498          0.5147         0.1306         2.056          0.5069
+14   0.0811         1.566          0.5157         0.1492         2.171          0.5076
+15   0.0902         1.671          0.5167         0.1677         2.298          0.5083
 ==== ============== ============== ============== ============== ============== ==============
 
-Range 1 holds code 5 and range 2 holds code 7. Neither is an end code, so the trim span
+Range 1 holds code 5 and range 2 holds code 6. Neither is an end code, so the trim span
 covers the simulated curvature with room on both sides. VO at 0 C moves by less than
 5 mV across all 16 codes on either range, because each trim unit is switched between VBG
 and the VTAP tap and not left open.
@@ -66,3 +66,6 @@ in which both ranges wanted a code above 15 (``doc/failures.rst``, 4.1). The cod
 moved from 5 and 9 to 7 and 12 when the Brokaw core current was raised
 (``doc/failures.rst``, 5.4), and to 5 and 7 when the instrumentation amplifier's first
 stage was cascoded, because its gain no longer falls when hot (``doc/failures.rst``, 8.1).
+Range 2 moved from code 7 to 6 when every device was put back in its region at every
+corner and crossing (``doc/failures.rst``, 9), mostly through the shorter collector loads
+of the Brokaw amplifier.
