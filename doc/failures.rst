@@ -374,3 +374,115 @@ schematic, at the corner named.
    ``signoff run`` met none of them. The circuit therefore has two DC states near 27 C in
    some cases, which differ mainly in VBG, and the testbenches now report that instead of
    taking one of them. No fix has been tried yet.
+
+9 Regions at every corner and crossing
+---------------------------------------
+
+The ``region`` testbench (``benches/region.sp``) lists by name every device meant to be
+saturated and prints the least VDS − VDSAT of them at 0 C and 125 C. Its first run, on the
+circuit of section 8, found 16 devices under 50 mV at the locked corners and crossings of
+``signoff/crossings.toml``, the least −547 mV (``exc_amp`` ``xmn_bp`` at ss_rcbcs_hot),
+and the ``swing`` testbench found the summer's output device at −548 mV with VO at 0.2 V
+(ff_cold, 125 C). Figures in this section are schematic, with the Brokaw cell annotated
+from its layout, from ``signoff sim`` runs of ``region``, ``swing`` and the rows named.
+
+9.1 Excitation output branch in triode at 3.0 V and 125 C
+   The output-side NMOS cascode ``xmn_cb`` of ``exc_amp`` had −160 mV at ss_rcbcs_hot,
+   and the PMOS cascode bias sink ``xmn_bp`` −547 mV. The fold sinks ran at W/L 2 (VDSAT
+   0.55 V when hot) over 30 kohm, and both cascode gates came from diodes of W/L 0.5 whose
+   VGS grows with temperature, while the loop pins the output at VDD − VSG of the 1 mA
+   source, 1.50 V at 3.0 V. The sinks are now 32u/4u over 15 kohm with their bias diode
+   at half their size over 30 kohm, and the cascodes 40u/1u in weak inversion. The NMOS
+   cascode gate is the sink gate shifted by 30 kohm, and the PMOS cascode gate is taken
+   from the mirror gate through 22.5 kohm, as in ``ia_amp``, so both diode branches and
+   20 uA are gone. A first attempt with 20 kohm in the PMOS shift left ``xmp_ma`` at
+   97.6 mV at ff_rcwcs_cold and ``xmp_ca`` at 163 mV at ff_cold and 125 C, and 22.5 kohm
+   evens them to 124.4 and 121.6 mV. The output window, in which both output cascodes
+   keep 50 mV, is 1.20 to 2.04 V around 1.50 V at ss_rcbcs_hot and 0.84 to 2.92 V around
+   2.27 V at ff_cold and 0 C (hand runs with a source in series with the 1 mA source's
+   gate, swept with the loop closed). Spot noise at ss_hot fell from 21.62 to
+   21.58 nV/rtHz, and range 2 at ss_rcbcs without mismatch from 0.152 to 0.068 C.
+
+9.2 Bias K side at 35 mV
+   The PMOS cascodes ``xmpc1`` and ``xmpc2`` of the beta multiplier had their bulks on
+   VDD, about 0.4 V of body effect that the K side ``xmn2a`` to ``xmn2d`` paid for. Both now
+   sit in their own wells tied to their sources, and the K side has 477 mV at
+   ss_rcbcs_hot. The bias current rises 0.9 % at tt and 1.5 % at 3.0 V and 125 C, because
+   the two NMOS sides now sit at closer VDS, and it moves 1.2 % instead of 1.6 % from 3.0
+   to 3.6 V.
+
+9.3 Brokaw cascodes and tail at 3.0 V and 125 C
+   The collector cascodes had −11 mV and the amplifier tail −6 mV at ss_rcbcs_hot,
+   because the load drop is an rppd ratio (VT ln 8 RL/R2, 1.46 V at 125 C) that no kit
+   corner moves. Attempt 1 shortened the collector loads from 168 to 154 um (5.5 to
+   5.0 kohm), which raises the load nodes by about 130 mV when hot, and redrew them with
+   their lower heads in place, so the guard-ring straps still meet. The least Brokaw
+   margin was then 91.9 mV (tail, ss_rcbcs_hot) and the spot noise at ss_hot rose from
+   21.62 to 21.72 nV/rtHz on its own. It held the corners but not the mismatch samples of
+   high VBG: the old sample 173 of ``make sweep`` (9.8), rerun with its draw order
+   restored, still had the cascodes at −50 mV and the tail at −16 mV at ss_rcbcs_hot and
+   read 0.209 C on range 2. Each millivolt of VBG from the npn13G2 array's IS draw adds
+   about 4 mV to the load drop (the PTAT current grows with it) and 1 mV to the
+   collectors. Attempt 2 shortened the loads to 144 um (4.7 kohm): the cascodes have
+   204 mV and the tail 157 mV at ss_rcbcs_hot, the old sample 173 keeps 48 and 59 mV and
+   reads 0.174 C, the spot noise at ss_hot is 21.60 nV/rtHz and ``pm_bandgap_drawn``
+   65.7 deg at ff_cold. A trial that edited only the annotated netlist voided every run,
+   because signoff compares it with the schematic, so trials change the schematic and
+   rebuild the cell.
+
+9.4 Second amplifier's output device at 44 mV
+   Both amplifiers of ``ia`` had the 350 uA pull-up that the first needs to source 175 to
+   260 uA into the network, so the second one's output device sank about 550 uA at
+   VIA = 0.51 V. A local parameter ``nout`` sets the pull-up per instance, 35 units for the
+   first and 10 for the second. The device has 159 mV at ss_rcbcs_hot, ``pm_ia_second``
+   is 85.5 deg or more at both temperature ends, and the supply current at tt fell by
+   0.54 mA. The parameter was first written with ``params:`` on the ``.subckt`` line,
+   which ``layout/area.py`` could not read, and it now also takes an instance's setting.
+
+9.5 Summer output device in triode below VO = 0.44 V
+   ``sum_amp``'s output device ran 390 uA at VDSAT about 0.4 V, so it needed VO above
+   0.45 V. Attempt 1 cut the class-A current to 100 uA and widened the device to 200u,
+   400u and 800u by 1u with its gate on the first-stage output: the margin at VO = 0.2 V
+   reached 15, 39 and 51 mV, but a weak-inversion gate pulled that node 0.6 V below the
+   mirror's other side, and the systematic offset grew to −7 to −42 mV when hot. Attempt
+   2 put a level shift (60 kohm and a 10 uA sink, and the same branch on the diode side)
+   between the first-stage output and a 1200u/1u device. The offset stayed under 0.07 mV
+   and the margin reached 53 mV, but with the Miller plates on the shifted gate the loop
+   had 34 deg, on the first-stage output 43.7 deg, and 53.9 deg with 5 pF across the
+   shift; 20u/4u sinks on 20 kohm fell into triode at ff_3v0 hot and cost 12 dB of loop
+   gain, and 40u/4u sinks on 10 kohm raised the spot noise to 21.75 nV/rtHz. Attempt 3 is
+   kept: 5 uA sinks of 40u/8u on 20 kohm and a 120 kohm shift, Miller plates on the
+   shifted gate and 5 pF across the shift. The least margin is 52.9 mV (ff_cold,
+   125 C, VO = 0.2 V), the offset at most 0.1 mV, ``pm_curvature_r2`` 60.3 deg or more
+   and the spot noise at ss_hot 21.61 nV/rtHz.
+
+9.6 Device figures lost after a reset
+   The first ``swing`` deck ran range 2 after ``alterparam`` and ``reset``, and wrote the
+   device figures of range 1's last point at every point of range 2, because the reset
+   drops the saved device parameters and ngspice then reads the instance's present value.
+   The deck now saves them again after each reset.
+
+9.7 Two DC states near 27 C are a false operating point
+   The linearity testbenches find the 27 C point twice, first at the start of the sweep
+   down to 0 C and again at the start of the sweep up to the end of the range, and 8.6
+   left open why the two differed in samples 65 and 123 of range 2 at tt, 153 at ff_cold
+   and 167 at ss_rcbcs. Hand runs of those samples (the testbench decks with the sample's
+   seed) compared every node of the two starts. They differ in the Brokaw cell's npn13G2
+   self-heating nodes, which rise 0.27 to 0.45 K in the second start against 0.45 to
+   0.55 K in the first, and in what follows from them: VE and E2 by 1.4 to 1.7 mV, VBG by
+   0.7 to 2.2 mV, the Brokaw amplifier's nodes by up to 5.7 mV and VO by 3.2 to 9.8 mV. The
+   first start is self-consistent (a small-side unit dissipates 40 uW at 52 uA and 0.77 V,
+   which its thermal resistance of about 11 kK/W turns into 0.45 K), the second is not.
+   Both supply ramps of the ``startup`` testbench (10 us and 1 ms, then 1 ms more at
+   27 C) settle to the first start's VO and VBG within 1 uV in all four samples, and with
+   reltol 1e-6 both starts give that state in samples 65, 123 and 153 (167 needed 1e-5,
+   because its first operating point failed at 1e-6). The second start is therefore a
+   false operating point of ngspice: started from the 0 C state, Newton stops with the
+   self-heating nodes short of their value within reltol 1e-4, and the sweep carries the
+   error up to 125 C (VO 0.4 to 0.65 mV off there). It is not a state of the circuit, so
+   the design is unchanged. The linearity testbenches now reset the circuit between the
+   two halves, so both start from the same first operating point, which stays within
+   0.025 mV of the reltol 1e-6 sweep. Tightening reltol in the testbenches instead failed
+   sample 167's first operating point, and tightening it for every run stopped the
+   ``startup`` transient at ss_3v6_cold ("timestep too small" in an npn13G2). Code 12 of
+   range 1 at tt gave no second state in the hand run of this section.

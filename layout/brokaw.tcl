@@ -471,8 +471,8 @@ proc periph::draw {} {
 
     # The loads' lower heads stay level with the cascodes, whose guard-ring
     # straps end on the loads' rings at the cascodes' height.
-    res xrl1 -98.02  80.45 8 154
-    res xrl2  98.02  80.45 8 154
+    res xrl1 -98.02  75.45 8 144
+    res xrl2  98.02  75.45 8 144
     res xrz   17.00 160.95 2  85
 
     # The Miller capacitor is two units, each under the 5625 um2 of MIM.g.

@@ -5,8 +5,8 @@
 .subckt bg_amp VDD VSS P1 P2 X OUT IB
 
 * collector loads
-xrl1   VDD P1  VSS rppd w=8u l=154u b=0                $ 5.0 kohm (1.0 V drop), so the cascodes and tail keep headroom at 3.0 V and 125 C; wide for 1/f
-xrl2   VDD P2  VSS rppd w=8u l=154u b=0                $ matches xrl1
+xrl1   VDD P1  VSS rppd w=8u l=144u b=0                $ 4.7 kohm (0.95 V drop), so the cascodes and tail keep headroom at 3.0 V and 125 C in the high-VBG mismatch samples; wide for 1/f
+xrl2   VDD P2  VSS rppd w=8u l=144u b=0                $ matches xrl1
 
 * bias
 xmpib  IB  IB  VDD VDD sg13_hv_pmos w=12u l=2u ng=1    $ 10 uA at about 0.3 V overdrive

@@ -112,8 +112,10 @@ and judges each figure against the locked limits in `signoff/paula.limits.toml` 
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 fails is on the list of open items, `signoff/pending`. The project also needs ngspice 45,
 Magic and KLayout (the `klayout` Python module), the IHP SG13G2 PDK under `$PDK_ROOT`, GNU
-make and Python 3 with numpy, scipy, pytest and matplotlib (`.ci/run` installs what is
-missing).
+make and Python 3 with numpy, scipy, pytest and matplotlib. `.ci/run` installs the system
+packages that are missing (with `python3-venv`), makes a virtual environment in
+`build/venv`, because the system Python may refuse `pip install`, installs the Python
+packages there and runs make with it first on the path.
 
 ## 4 Use
 
@@ -121,10 +123,11 @@ Two commands set up and run everything on a fresh machine:
 
 ```
 make          # whole circuit at tt on both ranges: VO against temperature and the nonlinearity
-make test     # the Brokaw layout, signoff run on every configuration in signoff/, then pytest
+make test     # the Brokaw layout, signoff run on every configuration in signoff/, pytest, the open list
 ```
 
-`.ci/run` installs the packages and then runs `make test`. Other targets are listed below.
+`.ci/run` installs the packages and then runs `make test`, which ends by printing
+`signoff/pending`. Other targets are listed below.
 
 | Target | What it does |
 |---|---|
@@ -137,7 +140,7 @@ make test     # the Brokaw layout, signoff run on every configuration in signoff
 | `make review` | the runs named by the design review (`doc/design_review.rst`) |
 | `make plot` | `make`, then `doc/vo_curve.png` |
 | `make model_plot` | the model testbench at tt, ff_cold and ss_hot, then `doc/model_nonlinearity.png` and the model's code table (`doc/model.rst`) |
-| `make crossings` | every block's shortest testbenches at the crossings of the supply and temperature ranges, and the kit cards one at a time (`doc/crossings.rst`) |
+| `make crossings` | the testbenches of `signoff/crossings.toml` at each of its corners, with the supply current and the Brokaw cell alone, and the kit cards one at a time (`doc/crossings.rst`) |
 | `make mismatch_ff` | 16 mismatch samples of both linearity testbenches at ff_cold (`doc/crossings.rst`) |
 | `make datasheet` | the datasheet's runs outside CI (sensitivity, element open and shorted, noise spectrum, current over the corners and crossings), the area estimate and the curves in `doc/` (`doc/datasheet.rst`) |
 
