@@ -191,7 +191,7 @@ crossings: layout
 	$(PYTHON) benches/crossings.py config $(CROSSINGS)
 	signoff validate $(STUDY_crossings)
 	signoff validate $(STUDY_parts)
-	$(MAKE) --no-print-directory -j 2 $(addprefix $(CROSSINGS)/logs/,$(addsuffix .log,$(CROSS_RUNS)))
+	$(MAKE) --no-print-directory -j $(JOBS) $(addprefix $(CROSSINGS)/logs/,$(addsuffix .log,$(CROSS_RUNS)))
 	$(PYTHON) benches/crossings.py table $(CROSSINGS) $(CROSSINGS)/tables.rst
 
 # one run, logged as STUDY.BENCH.CORNER
@@ -226,7 +226,7 @@ datasheet: layout
 	rm -rf $(DATASHEET)
 	$(PYTHON) benches/datasheet.py config $(DATASHEET)
 	signoff validate $(DATASHEET)/datasheet.toml
-	$(MAKE) --no-print-directory -j 2 $(addprefix $(DATASHEET)/logs/,$(addsuffix .log,$(DATASHEET_RUNS)))
+	$(MAKE) --no-print-directory -j $(JOBS) $(addprefix $(DATASHEET)/logs/,$(addsuffix .log,$(DATASHEET_RUNS)))
 	$(PYTHON) layout/area.py --drawn $(BROKAW_DRAWN) spice/paula.sp > $(DATASHEET)/area.txt; status=$$?; cat $(DATASHEET)/area.txt; exit $$status
 	$(PYTHON) benches/datasheet.py table $(DATASHEET) $(DATASHEET)/tables.rst
 	$(PYTHON) benches/datasheet.py plot $(DATASHEET) doc
