@@ -2,7 +2,8 @@
 # results.py   results tables of the README from signoff runs
 # ==============================================================================
 #
-# Usage: python3 benches/results.py paula DRAWN_RUN SCHEMATIC_RUN
+# Usage: python3 benches/results.py paula DRAWN_RUN SCHEMATIC_RUN       (Markdown, README)
+#        python3 benches/results.py datasheet DRAWN_RUN SCHEMATIC_RUN   (reStructuredText)
 #        python3 benches/results.py rows CONFIG RUN
 # A RUN is the --out folder of signoff run or sim; its spec/values.csv holds every
 # judged value. The paula table also reads the model testbench's figures from
@@ -14,7 +15,7 @@ import os
 import sys
 import tomllib
 
-from crossings import POST_LINE, limit_text, number
+from crossings import POST_LINE, limit_text, number, rst
 from measure import MeasureError
 
 PROJECT = "signoff/paula.toml"
@@ -146,23 +147,34 @@ def model_cell(row, models, corners):
 # Tables
 # ------------------------------------------------------------------------------
 
-def paula_table(drawn, schematic):
+PAULA_HEADERS = ["Row", "Limit", "tt, schematic", "Worst, schematic", "tt, Brokaw extracted",
+                 "Worst, Brokaw extracted", "tt, model", "Worst, model"]
+
+
+def paula_rows(drawn, schematic):
+    """Every row of the whole-circuit configuration with its typical and worst figures in each view."""
     config, limits = load(PROJECT), load(LIMITS)
-    rows = rows_of(limits, config)
     on_drawn, on_schematic = values(drawn), values(schematic)
     corners = [corner["name"] for corner in limits["corner"]]
     models = {corner: model_figures(drawn, corner) for corner in corners}
-    lines = ["| Row | Limit | tt, schematic | Worst, schematic | tt, Brokaw extracted | Worst, Brokaw extracted"
-             " | tt, model | Worst, model |", "|---|---|---|---|---|---|---|---|"]
-    for row in rows:
+    lines = []
+    for row in rows_of(limits, config):
         limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
         found_schematic = on_schematic.get(row["name"], [])
         found_drawn = on_drawn.get(row["name"], [])
-        cells = [cell(row, found_schematic, TYPICAL), cell(row, found_schematic),
-                 cell(row, found_drawn, TYPICAL), cell(row, found_drawn),
-                 model_cell(row, models, [TYPICAL]), model_cell(row, models, corners)]
-        lines.append("| " + " | ".join([row["name"], limit, *cells]) + " |")
-    return "\n".join(lines)
+        lines.append([row["name"], limit, cell(row, found_schematic, TYPICAL), cell(row, found_schematic),
+                      cell(row, found_drawn, TYPICAL), cell(row, found_drawn),
+                      model_cell(row, models, [TYPICAL]), model_cell(row, models, corners)])
+    return lines
+
+
+def markdown(headers, lines):
+    return "\n".join(["| " + " | ".join(headers) + " |", "|" + "---|" * len(headers)]
+                     + ["| " + " | ".join(line) + " |" for line in lines])
+
+
+def paula_table(drawn, schematic):
+    return markdown(PAULA_HEADERS, paula_rows(drawn, schematic))
 
 
 def rows_table(config_path, run):
@@ -170,25 +182,27 @@ def rows_table(config_path, run):
     includes = [load(config["include"])] if "include" in config else []
     rows = rows_of(*includes, config)
     found = values(run)
-    lines = ["| Row | Limit | Worst | Where | Values |", "|---|---|---|---|---|"]
+    lines = []
     for row in rows:
         limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
         pairs = found.get(row["name"], [])
         if not pairs:
-            lines.append(f"| {row['name']} | {limit} | none | | 0 |")
+            lines.append([row["name"], limit, "none", "", "0"])
             continue
         where, value = worst(row, pairs)
-        lines.append(f"| {row['name']} | {limit} | {number(value, row['figure'])} | {where} | {len(pairs)} |")
-    return "\n".join(lines)
+        lines.append([row["name"], limit, number(value, row["figure"]), where, str(len(pairs))])
+    return markdown(["Row", "Limit", "Worst", "Where", "Values"], lines)
 
 
 def main(arguments):
     if arguments[:1] == ["paula"] and len(arguments) == 3:
         print(paula_table(*arguments[1:]))
+    elif arguments[:1] == ["datasheet"] and len(arguments) == 3:
+        print(rst(PAULA_HEADERS, paula_rows(*arguments[1:])))
     elif arguments[:1] == ["rows"] and len(arguments) == 3:
         print(rows_table(*arguments[1:]))
     else:
-        raise MeasureError("usage: results.py paula DRAWN_RUN SCHEMATIC_RUN | rows CONFIG RUN")
+        raise MeasureError("usage: results.py paula|datasheet DRAWN_RUN SCHEMATIC_RUN | rows CONFIG RUN")
 
 
 if __name__ == "__main__":

@@ -118,3 +118,24 @@ def test_paula_table_without_model_log_fails(tmp_path):
     schematic = write_run(tmp_path / "schematic", ["r1_nonlinearity,tt,0.0071,C,schematic"])
     with pytest.raises(MeasureError):
         results.paula_table(str(drawn), str(schematic))
+
+
+def test_rows_table_takes_the_included_rows_first(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "r1"\nfigure = "lin_r1.nonlin_c"\nmax = 0.08\nunit = "C"\n')
+    (tmp_path / "own.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n\n[[spec]]\nname = "margin"\n'
+                                       'figure = "region.margin_v"\nmin = 0.05\nunit = "V"\n')
+    run = write_run(tmp_path / "run", ["margin,ss_hot temp=125,0.0749,V,schematic", "margin,tt temp=0,0.0953,V,schematic"])
+    lines = results.rows_table(str(tmp_path / "own.toml"), str(run)).splitlines()
+    assert lines[2] == "| r1 | ≤ 0.08 C | none |  | 0 |"
+    assert lines[3] == "| margin | ≥ 0.05 V | 0.0749 | ss_hot temp=125 | 2 |"
+
+
+def test_datasheet_form_has_the_same_cells(tmp_path):
+    drawn = write_run(tmp_path / "drawn", ["r1_nonlinearity,tt,0.0073,C,schematic"])
+    write_models(drawn, [0.0098, 0.011, 0.012, 0.0157])
+    schematic = write_run(tmp_path / "schematic", ["r1_nonlinearity,tt,0.0071,C,schematic"])
+    rows = results.paula_rows(str(drawn), str(schematic))
+    text = results.rst(results.PAULA_HEADERS, rows)
+    line = next(line for line in text.splitlines() if line.startswith("r1_nonlinearity "))
+    assert line.split()[:4] == ["r1_nonlinearity", "≤", "0.08", "C"]
+    assert "0.0157 (ff_cold)" in line
