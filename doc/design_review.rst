@@ -158,7 +158,7 @@ extraction, unless another command is named.
        output still in its 1/f region near 1 kHz.
      - moderate
      - Core current from 114 to 200 uA a side (R1/R2 = 22/9), ``bg_amp`` loads 5.5 kohm at
-       1.1 V, VS divider widened to 16 um and ``sum_amp`` source resistors to 8 um, summer
+       1.1 V (4.7 kohm since row 29), VS divider widened to 16 um and ``sum_amp`` source resistors to 8 um, summer
        retuned, codes 7 and 12 (``doc/failures.rst``, 5.1 to 5.4).
      - ``spot_nv`` 22.20 nV/rtHz at ss_hot, 17.08 at tt. The first attempt gave 22.63 and
        the second 22.20, against a 22.5 target. Supply current at tt 3.53 mA against the
@@ -300,3 +300,94 @@ run signoff/paula.toml`` at the held codes 5 and 7, unless another command is na
        worst 0.1217 C, and 3 samples without a figure. At the ss_rcbcs crossing 39 of 198
        samples exceed 0.2 C (worst 0.4186 C) on a nominal 0.152 C that the crossed rppd and
        npn13G2 cards set. Both stand in ``signoff/pending`` (``doc/failures.rst``, 7.1).
+
+5 Review of the regions at every corner and crossing
+----------------------------------------------------
+
+An operating-point scan of every MOS at nine corners and crossings, at 0 C and 125 C,
+and a reading of the netlists against it raised the cases below. The ``region`` testbench
+and its row ``region_margin`` (at least 50 mV of VDS − VDSAT for every device meant to be
+saturated, at 0 C and 125 C at every corner) cover most of them, the ``swing`` testbench
+and its row ``swing_margin`` the summer's output. The crossings are the corners of
+``signoff/crossings.toml``, which CI runs with the other configurations. Figures are
+schematic with the Brokaw cell annotated from its layout, from ``signoff run
+signoff/paula.toml`` and ``signoff run signoff/crossings.toml``, at the held codes 5 and
+6, unless another command is named. The failures met on the way are in
+``doc/failures.rst``, section 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 27
+     - ``exc_amp`` at 3.0 V and 125 C: the loop pins its output at VDD − VSG of the 1 mA
+       source, about 1.50 V, while the fold nodes rise from 1.05 to 1.45 V, so the
+       output-side NMOS cascode had −160 mV at ss_rcbcs and the PMOS cascode bias sink
+       −547 mV. Moving the cascode gate alone could not pass (20 of the fourth review).
+     - serious
+     - Fold sinks of W/L 8 over 15 kohm instead of W/L 2 over 30 kohm, cascodes 40u/1u,
+       and both cascode gates taken from resistor-shifted copies of the sink and mirror
+       gates instead of W/L 0.5 diodes (``doc/failures.rst``, 9.1).
+     - Least ``exc_amp`` margin 121.6 mV (``xmp_ca``, ff_cold, 125 C). The output window
+       at ss_rcbcs_hot is 1.20 to 2.04 V around 1.50 V (hand run). ``region_margin`` is
+       met at every corner and crossing.
+   * - 28
+     - At ss with bcs rppd and the wcs npn13G2 card and 3.0 V, the same cascode let RTDN
+       bend by 0.26 mV, and range 2 read 0.152 C; 39 of 198 mismatch samples there
+       exceeded 0.2 C (21 of the fourth review).
+     - serious
+     - 27, and the crossing kept as rows of ``signoff/crossings.toml``: both nonlinearity
+       rows at every pairing and range 2 over 16 samples at ss_rcbcs_hot.
+     - See the table of section 5.1 below and ``doc/sweep.rst``.
+   * - 29
+     - The Brokaw cascodes and tail had −11 and −6 mV at ss_rcbcs_hot, because the load
+       drop is an rppd ratio that no kit corner moves; every handle is inside the drawn
+       cell (22 of the fourth review).
+     - serious
+     - Collector loads 4.7 kohm instead of 5.5 kohm, redrawn in the same step
+       (``doc/failures.rst``, 9.3). ``signoff/brokaw.toml`` passes DRC, LVS, pex, the
+       locked margin and its layout fault. The region testbench reads the devices of the
+       annotated extraction and fails on a device it cannot find.
+     - Cascodes 204 mV and tail 157 mV at ss_rcbcs_hot (``signoff sim``).
+       ``pm_bandgap_drawn`` 65.7 deg at ff_cold. Spot noise 21.6 nV/rtHz at ss_hot.
+   * - 30
+     - The bias block's K side had 35 mV at ss_rcbcs_hot, with the PMOS cascodes' bulks
+       on VDD (23 of the fourth review).
+     - minor
+     - ``xmpc1`` and ``xmpc2`` in their own wells tied to their sources
+       (``doc/failures.rst``, 9.2).
+     - 477 mV at ss_rcbcs_hot.
+   * - 31
+     - The second amplifier's output device carried the first amplifier's 350 uA pull-up
+       and had 44 mV at ss_rcbcs_hot (24 of the fourth review).
+     - minor
+     - A parameter sets the pull-up per instance, 100 uA for the second amplifier
+       (``doc/failures.rst``, 9.4).
+     - 159 mV at ss_rcbcs_hot. ``pm_ia_second_ends`` 85.6 deg at ff_cold. Supply current
+       at tt 2.98 mA instead of 3.53 mA.
+   * - 32
+     - The summer's output device had 38 mV with VO at 0.44 V, but mismatch spreads VO at
+       0 C by 71 mV and the crossings put it at 0.40 V. Sample 173, the worst of every
+       mismatch set, carried the largest untrimmed error (25 of the fourth review).
+     - serious
+     - A 100 uA output stage with a 1200u/1u output device in weak inversion behind a
+       tracking level shift (``doc/failures.rst``, 9.5). The ``swing`` testbench drives
+       VO from 0.2 to 1.6 V on the curvature level alone and is a row. Sample 173 is
+       explained in ``doc/failures.rst``, 9.8.
+     - ``swing_margin`` 53.1 mV at ff_cold and 125 C, met at every corner and crossing.
+       ``pm_curvature_r2`` 61.7 deg at ff_cold.
+   * - 33
+     - ``make sweep`` found two DC states near 27 C in 5 of 1000 samples and at one trim
+       code (26 of the fourth review).
+     - serious
+     - None in the design: the second state is a false operating point of ngspice, with
+       the npn13G2 self-heating nodes short of their value, shown by supply ramps and by
+       tighter tolerances (``doc/failures.rst``, 9.7). The linearity testbenches reset the
+       circuit between their two sweeps.
+     - Both ramps of the ``startup`` testbench settle to the first state in all four
+       samples. The double-start check of ``make sweep`` is given in ``doc/sweep.rst``.

@@ -486,3 +486,26 @@ from its layout, from ``signoff sim`` runs of ``region``, ``swing`` and the rows
    sample 167's first operating point, and tightening it for every run stopped the
    ``startup`` transient at ss_3v6_cold ("timestep too small" in an npn13G2). Code 12 of
    range 1 at tt gave no second state in the hand run of this section.
+
+9.8 Sample 173, the worst of every mismatch set
+   Sample 173 read 0.4186 C on range 2 at ss_rcbcs in the earlier ``make sweep``, and its
+   untrimmed error was 55 C. A hand run of the sample (the testbench deck with seed 173, on
+   the circuit of section 8) shows why. Its npn13G2 draws raise the PTAT term, so VBG sits
+   at 1.089 V at 0 C, about 40 mV above the nominal cell, and rises 21 mV over 0 to 125 C
+   where the nominal cell bows under 1 mV. That moves VO at 0 C to 0.31 V, which put the
+   summer's output device 108 mV into triode at 0 C, and the larger core current with the
+   higher collectors put the Brokaw cascodes 181 mV and the amplifier tail 108 mV into
+   triode at 125 C, beside the excitation cascode of 9.1. The bend of VO came from all
+   three. The same draws on the present circuit (the deck with dummy devices that restore
+   the draw order of 9.9) give 0.174 C with VO at 0 C still at 0.32 V, every device at
+   48 mV or more at 125 C and the summer's output device saturated at 0 C. The untrimmed
+   error of 53 C is the npn13G2 array's spread of 7.2, which this work does not change.
+
+9.9 Sample numbers name other circuits after a device count changes
+   After the changes of 9.1 the locked mismatch row of range 2 read 0.117 C at ss_hot
+   against 0.056 C before. ngspice draws the mismatch of each device in netlist order, so
+   the four MOS devices and ten resistors that left ``exc_amp`` shift the draws of every
+   later block, and a given sample number is another circuit. A scratch copy with dummy
+   devices in their place gave 0.050 C at ss_hot, close to the earlier
+   figure in every sample. The design did not become more sensitive. Every mismatch
+   figure in these documents is therefore a new draw.
