@@ -485,7 +485,10 @@ from its layout, from ``signoff sim`` runs of ``region``, ``swing`` and the rows
    0.025 mV of the reltol 1e-6 sweep. Tightening reltol in the testbenches instead failed
    sample 167's first operating point, and tightening it for every run stopped the
    ``startup`` transient at ss_3v6_cold ("timestep too small" in an npn13G2). Code 12 of
-   range 1 at tt gave no second state in the hand run of this section.
+   range 1 at tt gave no second state in the hand run of this section. After the changes
+   of this section, ``make sweep`` ran its double-start check on every sample of the five
+   sets, 1000 in all, and on the 32 codes of its code search, and none of them failed it
+   (``doc/sweep.rst``). The sample numbers of 8.6 name other circuits there (9.9).
 
 9.8 Sample 173, the worst of every mismatch set
    Sample 173 read 0.4186 C on range 2 at ss_rcbcs in the earlier ``make sweep``, and its
@@ -509,3 +512,15 @@ from its layout, from ``signoff sim`` runs of ``region``, ``swing`` and the rows
    devices in their place gave 0.050 C at ss_hot, close to the earlier
    figure in every sample. The design did not become more sensitive. Every mismatch
    figure in these documents is therefore a new draw.
+
+9.10 First operating point at ff and 3.0 V on range 1
+   With the loads of 9.3 at 4.7 kohm, ``lin_r1`` at the crossing ff_3v0 found no
+   operating point at 27 C: the npn13G2 self-heating received NaN in the first Newton
+   steps, and gmin stepping, source stepping and the transient fallback all failed. A
+   ``.nodeset`` of the Brokaw cell's main nodes (VBG, VE, E2 and both collectors at their
+   typical levels) in both linearity testbenches guides that first point, and so did
+   ``gmin=1e-10`` or ``rshunt=1e12`` in hand runs. The nodeset is kept, because it leaves
+   the options of every other testbench alone. Over the 16 samples at ss_rcbcs_hot and
+   both ranges at every crossing the figures with and without it differ by under 1e-6 C
+   (``signoff sim`` of copies of the configurations with the changed testbenches), so
+   ``doc/sweep.rst``, which ran before it, stands.
