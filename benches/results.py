@@ -164,7 +164,7 @@ def paula_rows(drawn, schematic):
         found_drawn = on_drawn.get(row["name"], [])
         lines.append([row["name"], limit, cell(row, found_schematic, TYPICAL), cell(row, found_schematic),
                       cell(row, found_drawn, TYPICAL), cell(row, found_drawn),
-                      model_cell(row, models, [TYPICAL]), model_cell(row, models, corners)])
+                      model_cell(row, models, [TYPICAL]), model_cell(row, models, row.get("corners", corners))])
     return lines
 
 

@@ -18,13 +18,14 @@ def write_run(folder, lines, header="row,where,value,unit,netlist"):
     return folder
 
 
-def write_models(folder, nonlinearity):
-    for corner, value in zip(CORNERS, nonlinearity):
+def write_models(folder, nonlinearity, error=(1.2, 4.9, 5.0, 5.8)):
+    for corner, value, untrimmed in zip(CORNERS, nonlinearity, error):
         place = folder / "spec" / "model" / corner
         place.mkdir(parents=True)
         place.joinpath("command.log").write_text(
             f"agree_c = 0.003\nnonlin_r1_c = {value}\nnonlin_r2_c = 0.02\nspot_r1_nv = 16.0\n"
-            f"spot_r2_nv = 17.5\nerror_r1_c = 1.2\nerror_r2_c = 1.3\nlf_r1_mc = 2.4\nia_gain_change_pct = 0.0018\n")
+            f"spot_r2_nv = 17.5\nerror_r1_c = {untrimmed}\nerror_r2_c = 1.3\nlf_r1_mc = 2.4\n"
+            f"ia_gain_change_pct = 0.0018\n")
 
 
 # ------------------------------------------------------------------------------
@@ -99,6 +100,10 @@ def test_paula_table_columns(tmp_path):
         "0.0098", "0.0157 (ff_cold)"]
     spot = next(line for line in text.splitlines() if line.startswith("| spot_noise |"))
     assert "| none | none | none | none | 17.50 | 17.50 (tt) |" in spot
+    typical = next(line for line in text.splitlines() if line.startswith("| function_r1_typical |"))
+    assert typical.endswith("| 1.200 | 1.200 |")
+    every = next(line for line in text.splitlines() if line.startswith("| function_r1 |"))
+    assert every.endswith("| 1.200 | 5.800 (ff_cold) |")
     settle = next(line for line in text.splitlines() if line.startswith("| range_settling |"))
     assert settle.endswith("| n/a | n/a |")
 
