@@ -407,6 +407,10 @@ def summary_table(study, table, verdicts, rows):
     lines = []
     for row in rows:
         bench, _, name = row["figure"].partition(".")
+        if row.get("samples"):
+            lines.append([row["name"], row["figure"], limit_text(row), "none", "",
+                          f"{row['samples']} samples, judged by signoff run only"])
+            continue
         values = [(f"{where} tramp={ramp}" if ramp else where, figures[name])
                   for (found, where, ramp), figures in table.items() if found == bench and name in figures]
         missed = [entry["name"] for entry in corners(study)

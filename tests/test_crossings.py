@@ -209,6 +209,17 @@ def test_summary_names_the_miss(tmp_path):
     assert "≥ 45 deg" in line and "2.500" in line and "missed at ff_3v0_hot" in line
 
 
+def test_summary_leaves_a_sampled_row_to_signoff(tmp_path):
+    write_logs(tmp_path)
+    rows = ROWS + [{"name": "r2_mismatch", "figure": "lin_r2.vce_max_v", "max": 1.2, "unit": "V", "samples": 16,
+                    "corners": ["ss_rcbcs_hot"]}]
+    table, verdicts, faults = crossings.collect(tmp_path, "crossings", rows)
+    assert not faults
+    text = crossings.summary_table("crossings", table, verdicts, rows)
+    line = next(line for line in text.splitlines() if line.startswith("r2_mismatch"))
+    assert "none" in line and "16 samples, judged by signoff run only" in line
+
+
 def test_a_missing_log_is_a_fault(tmp_path):
     write_logs(tmp_path, skip={"crossings.lin_r2.ss_rcbcs_hot"})
     _, _, faults = crossings.collect(tmp_path, "crossings", ROWS)
