@@ -343,7 +343,9 @@ signoff/paula.toml`` and ``signoff run signoff/crossings.toml``, at the held cod
      - serious
      - 27, and the crossing kept as rows of ``signoff/crossings.toml``: both nonlinearity
        rows at every pairing and range 2 over 16 samples at ss_rcbcs_hot.
-     - See the table of section 5.1 below and ``doc/sweep.rst``.
+     - Range 2 without mismatch 0.043 C at ss_rcbcs and at most 0.043 C at every
+       crossing; 0.136 C at most over the 16 samples at ss_rcbcs_hot. ``make sweep``:
+       200 of 200 samples within 0.2 C at ss_rcbcs_hot, worst 0.188 C (``doc/sweep.rst``).
    * - 29
      - The Brokaw cascodes and tail had −11 and −6 mV at ss_rcbcs_hot, because the load
        drop is an rppd ratio that no kit corner moves; every handle is inside the drawn

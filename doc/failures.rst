@@ -520,7 +520,8 @@ from its layout, from ``signoff sim`` runs of ``region``, ``swing`` and the rows
    ``.nodeset`` of the Brokaw cell's main nodes (VBG, VE, E2 and both collectors at their
    typical levels) in both linearity testbenches guides that first point, and so did
    ``gmin=1e-10`` or ``rshunt=1e12`` in hand runs. The nodeset is kept, because it leaves
-   the options of every other testbench alone. Over the 16 samples at ss_rcbcs_hot and
-   both ranges at every crossing the figures with and without it differ by under 1e-6 C
-   (``signoff sim`` of copies of the configurations with the changed testbenches), so
-   ``doc/sweep.rst``, which ran before it, stands.
+   the options of every other testbench alone. Both linearity testbenches at the four
+   corners with their 16 samples each, and range 2 at every crossing with its 16 samples
+   at ss_rcbcs_hot, give the same figures with and without it to within 1e-6 C
+   (``signoff sim`` of copies of the configurations with the changed testbenches, 191
+   figures compared), so ``doc/sweep.rst``, which ran before it, stands.

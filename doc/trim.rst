@@ -33,22 +33,22 @@ the schematic).
 ==== ============== ============== ============== ============== ============== ==============
 Code R1 nonlin (C)  R1 error (C)   R1 VO 0 C (V)  R2 nonlin (C)  R2 error (C)   R2 VO 0 C (V)
 ==== ============== ============== ============== ============== ============== ==============
-0    0.0467         1.849          0.5142         0.1156         1.712          0.5038
-1    0.0378         1.747          0.5135         0.0973         1.663          0.5036
-2    0.0289         1.657          0.5129         0.0791         1.627          0.5036
-3    0.0202         1.580          0.5125         0.0612         1.603          0.5036
-4    0.0118         1.515          0.5121         0.0438         1.591          0.5036
-5    0.0045         1.463          0.5119         0.0273         1.592          0.5037
-6    0.0103         1.423          0.5118         0.0132         1.606          0.5039
-7    0.0185         1.396          0.5119         0.0241         1.632          0.5041
-8    0.0272         1.381          0.5120         0.0404         1.671          0.5044
-9    0.0361         1.379          0.5123         0.0578         1.723          0.5048
-10   0.0450         1.390          0.5127         0.0757         1.787          0.5052
-11   0.0540         1.413          0.5133         0.0939         1.864          0.5057
-12   0.0631         1.449          0.5140         0.1122         1.954          0.5063
-13   0.0721         1.498          0.5147         0.1306         2.056          0.5069
-14   0.0811         1.566          0.5157         0.1492         2.171          0.5076
-15   0.0902         1.671          0.5167         0.1677         2.298          0.5083
+0    0.0466         1.847          0.5142         0.1150         1.712          0.5038
+1    0.0376         1.745          0.5135         0.0967         1.662          0.5036
+2    0.0288         1.655          0.5129         0.0785         1.625          0.5035
+3    0.0201         1.577          0.5124         0.0606         1.601          0.5035
+4    0.0117         1.512          0.5121         0.0431         1.590          0.5036
+5    0.0044         1.460          0.5119         0.0267         1.591          0.5037
+6    0.0104         1.420          0.5118         0.0126         1.605          0.5039
+7    0.0214         1.391          0.5119         0.0245         1.631          0.5041
+8    0.0273         1.379          0.5120         0.0409         1.670          0.5044
+9    0.0362         1.377          0.5123         0.0583         1.722          0.5048
+10   0.0451         1.387          0.5127         0.0763         1.786          0.5052
+11   0.0541         1.410          0.5132         0.0945         1.863          0.5057
+12   0.0632         1.446          0.5139         0.1129         1.952          0.5063
+13   0.0722         1.494          0.5147         0.1313         2.054          0.5069
+14   0.0813         1.562          0.5156         0.1499         2.169          0.5076
+15   0.0904         1.667          0.5167         0.1684         2.297          0.5083
 ==== ============== ============== ============== ============== ============== ==============
 
 Range 1 holds code 5 and range 2 holds code 6. Neither is an end code, so the trim span
@@ -68,4 +68,7 @@ moved from 5 and 9 to 7 and 12 when the Brokaw core current was raised
 stage was cascoded, because its gain no longer falls when hot (``doc/failures.rst``, 8.1).
 Range 2 moved from code 7 to 6 when every device was put back in its region at every
 corner and crossing (``doc/failures.rst``, 9), mostly through the shorter collector loads
-of the Brokaw amplifier.
+of the Brokaw amplifier. The table is the search after the loads reached 4.7 kohm, and
+the code search of ``make sweep`` gives the same figures. Range 1 at code 7 sits about
+2.5 mC above the line through codes 6 and 8 in both searches; the held codes do not depend
+on it.
