@@ -15,7 +15,7 @@ import os
 import sys
 import tomllib
 
-from crossings import POST_LINE, limit_text, number, rst
+from crossings import POST_LINE, limit_text, number, rst, worst
 from measure import MeasureError
 
 PROJECT = "signoff/paula.toml"
@@ -102,15 +102,6 @@ def rows_of(*configs):
                 seen.add(row["name"])
                 rows.append(row)
     return rows
-
-
-def worst(row, pairs):
-    """The (where, value) that is furthest to the wrong side of the row's limit."""
-    if not pairs:
-        raise MeasureError(f"row {row['name']}: no values")
-    if "min" in row:
-        return min(pairs, key=lambda pair: pair[1])
-    return max(pairs, key=lambda pair: pair[1])
 
 
 def at_corner(pairs, corner):
