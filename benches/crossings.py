@@ -390,7 +390,7 @@ def corner_table(study):
 def bench_table(study, bench, table, verdicts, rows):
     names = FIGURES[bench]
     limits = {row["figure"].partition(".")[2]: row for row in rows if bench_of(row["figure"]) == bench}
-    bench_rows = [row["name"] for row in rows if bench_of(row["figure"]) == bench]
+    bench_rows = [row for row in rows if bench_of(row["figure"]) == bench]
     ramps = RAMPS if bench == "startup" else [""]
     headers = ["Corner"] + (["tramp"] if bench == "startup" else [])
     headers += [name + (f" ({limit_text(limits[name])})" if name in limits else "") for name in names]
@@ -399,7 +399,8 @@ def bench_table(study, bench, table, verdicts, rows):
         for ramp in ramps:
             figures = table.get((bench, entry["name"], ramp), {})
             lines.append([entry["name"]] + ([ramp] if ramp else []) + [number(figures.get(name), name) for name in names]
-                         + [state(bench_rows, entry["name"], verdicts)])
+                         + [state([row["name"] for row in bench_rows if judged_at(row, entry["name"])],
+                                  entry["name"], verdicts)])
     return rst(headers + ["Rows"], lines)
 
 

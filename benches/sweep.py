@@ -408,7 +408,8 @@ def shortfall(rows, records, under, miss_table, spread_table):
     crossed = list(dict.fromkeys(where for _, where, _, _, _ in under if where in CROSSED))
     if crossed:
         text.append(f"{and_list(crossed)} {'are' if len(crossed) > 1 else 'is'} not a corner of the specification,"
-                    " so signoff judges no row there.")
+                    f" so the sign-off of ``{PROJECT}`` judges no row there; ``{crossings.CROSSING_CONFIG}`` judges"
+                    " its own rows there.")
     if any(limit["figure"] == "error_c" for _, _, limit, _, _ in under):
         text.append("The figure error_c is the untrimmed error against the ideal line 0.5 V + S·T, so it holds"
                     f" the output offset that mismatch moves (vo_0c_v, VO at 0 C, in Table {spread_table}).")

@@ -341,8 +341,7 @@ pm_curvature_r2  ≥ 45 deg 60.05  ff_3v0_hot              met
 
 The three rows on the untrimmed error miss 8 C where the rppd and npn13G2 cards sit at
 opposite corners. The summer takes VBG itself, so the shifts of VBG from the two cards add
-there. ``doc/crossings.rst``, section 4, gives the cause, with figures from an earlier
-circuit. These rows stand in ``signoff/pending``, and every other row holds. The
+there. ``doc/crossings.rst``, section 4, gives the cause. These rows stand in ``signoff/pending``, and every other row holds. The
 configuration also holds range 2 over 16 mismatch samples at ss_rcbcs_hot
 (``r2_nonlinearity_mismatch``), which only ``signoff run`` judges, and the 200 samples of
 run W there stay within 0.19 C (section 5.3).

@@ -204,11 +204,13 @@ extraction, unless another command is named.
      - serious for the untrimmed error only
      - Not fixed. A VBE-difference input to the summer, which cancels IS and the sheet
        resistance, is proposed with a study testbench (``bg_dv``). The case stands in
-       ``signoff/pending``.
-     - ``make crossings`` (``doc/crossings.rst``): every other row holds at all eight
-       crossings (nonlinearity at most 0.038 and 0.182 C, margins at least 55 deg, VCE at
-       most 0.815 V). ``make mismatch_ff``: 16 samples at ff_cold give 0.045 C and
-       0.175 C against 0.08 and 0.2 C.
+       ``signoff/pending`` (now under ``crossings:spec``, row 28).
+     - ``make crossings`` (``doc/crossings.rst``) on the circuit of that time: every other
+       row held at all eight crossings of then (nonlinearity at most 0.038 and 0.182 C,
+       margins at least 55 deg, VCE at most 0.815 V). ``make mismatch_ff``: 16 samples at
+       ff_cold gave 0.045 C and 0.175 C against 0.08 and 0.2 C. On the present circuit
+       ``signoff run signoff/crossings.toml`` misses 13.3 C, 15.4 C and 14.8 C at these
+       crossings and holds every other row.
    * - 20
      - With Magic's flat extraction of the cell in the whole circuit, ngspice finds no
        operating point at tt and ff_cold.
@@ -255,8 +257,9 @@ run signoff/paula.toml`` at the held codes 5 and 7, unless another command is na
        125 C, printing each amplifier's low-frequency loop gain).
      - ``ia_gain_change`` 0.0018 % at most against 0.01 %. ``pm_ia_first_ends`` 62.7 deg
        at ff_cold and 125 C, with a loop gain of 78.6 dB there (``doc/failures.rst``, 8.4).
-       ``make crossings``: 62.8 deg and 78.3 dB at ff_3v0_hot, 64.2 deg and 84.8 dB at
-       ss_rcbcs_hot (``doc/crossings.rst``, Table 4).
+       ``make crossings`` on the circuit of that time: 62.8 deg and 78.3 dB at ff_3v0_hot,
+       64.2 deg and 84.8 dB at ss_rcbcs_hot; on the present circuit 61.4 deg and 78.2 dB,
+       and 62.8 deg and 84.7 dB (``doc/crossings.rst``, Table 4).
    * - 23
      - Rounding the summer's resistors to whole units moves the pedestal, which the trim
        cannot move back (16 of the third review).

@@ -269,11 +269,11 @@ schematic, at the corner named.
    it did with the earlier start. At the ss_rcbcs crossing, which pairs ss MOS and 3.0 V
    with bcs rppd and MIM cards and the wcs npn13G2 card, range 2 starts at 0.152 C without
    mismatch, and 39 of 198 samples exceed 0.2 C, worst 0.4186 C (sample 173, also the worst
-   at ff_cold). The ``parts`` study of ``make crossings`` gives range 2 0.025 C with the bcs
-   rppd card alone and 0.015 C with the wcs npn13G2 card alone (``doc/crossings.rst``,
-   Table 15), so the bow comes from the two cards together. The model was not run at this
-   corner, so the bow is not split by block. No fix has been tried for it, and the item
-   stands in ``signoff/pending``.
+   at ff_cold). The ``parts`` study of ``make crossings`` of that time gave range 2 0.025 C
+   with the bcs rppd card alone and 0.015 C with the wcs npn13G2 card alone, so the bow
+   came from the two cards together. The model was not run at this corner, so the bow was
+   not split by block. Section 9 found and mended the cause (9.1), and the item is closed
+   there.
 
 7.2 Untrimmed error over mismatch
    ``make sweep`` gives the untrimmed error within 8 C in 125 and 109 of 200 samples of

@@ -319,3 +319,13 @@ def test_numbers_keep_four_digits_and_voltages_to_a_tenth_of_a_millivolt():
     assert crossings.number(-0.31676) == "-0.3168"
     assert crossings.number(1.04794, "vbg_27_v") == "1.0479"
     assert crossings.number(None) == "none"
+
+
+def test_testbench_table_judges_each_corner_by_its_own_rows(tmp_path):
+    write_logs(tmp_path)
+    rows = ROWS + [{"name": "r2_mismatch", "figure": "lin_r2.nonlin_c", "max": 0.2, "unit": "C", "samples": 16,
+                    "corners": ["ss_rcbcs_hot"]}]
+    table, verdicts, _ = crossings.collect(tmp_path, "crossings", rows)
+    text = crossings.bench_table("crossings", "lin_r2", table, verdicts, rows)
+    states = {line.split()[0]: line.split()[-1] for line in text.splitlines()[3:-1]}
+    assert states["ss_3v6_cold"] == "met" and states["ss_rcbcs_hot"] == "met"

@@ -387,7 +387,8 @@ def test_summary_at_the_crossing(tmp_path):
     prose = " ".join(text.split())
     assert ("The mismatch row ``r2_nonlinearity_mismatch`` is missed by 1 sample at tt and by 1 sample at"
             " ff_cold.") in prose
-    assert "ss_rcbcs_hot is not a corner of the specification, so signoff judges no row there." in prose
+    assert ("ss_rcbcs_hot is not a corner of the specification, so the sign-off of ``signoff/paula.toml`` judges"
+            " no row there; ``signoff/crossings.toml`` judges its own rows there.") in prose
     assert ("signoff judges only the mismatch rows on samples, with 16 samples at tt, ss_hot, ss_cold and"
             " ff_cold.") in prose
     assert "the first 16 samples at tt and ff_cold are those of the rows" in prose

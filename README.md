@@ -176,7 +176,7 @@ make test     # the Brokaw layout, signoff run on every configuration in signoff
 | `make plot` | `make`, then `doc/vo_curve.png` |
 | `make model_plot` | the model testbench at tt, ff_cold and ss_hot, then `doc/model_nonlinearity.png` and the model's code table (`doc/model.rst`) |
 | `make crossings` | the testbenches of `signoff/crossings.toml` at each of its corners, with the supply current and the Brokaw cell alone, and the kit cards one at a time (`doc/crossings.rst`) |
-| `make mismatch_ff` | 16 mismatch samples of both linearity testbenches at ff_cold (`doc/crossings.rst`) |
+| `make mismatch_ff` | 16 mismatch samples of both linearity testbenches at ff_cold (not run on the present circuit; `doc/crossings.rst`, section 5) |
 | `make datasheet` | the datasheet's runs outside CI (sensitivity, element open and shorted, noise spectrum, current over the corners and crossings), the area estimate and the curves in `doc/` (`doc/datasheet.rst`) |
 
 ## 5 Open items
@@ -227,7 +227,7 @@ the project writes no second checker for a check that signoff makes. The item st
 | `doc/model.rst` | the error-and-noise model: equations, block simulations, model against transistors |
 | `doc/design_review.rst` | review findings, fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met, with cause and fix |
-| `doc/crossings.rst` | blocks at the crossings of the supply and temperature ranges, and mismatch at ff_cold |
+| `doc/crossings.rst` | the circuit at the corners of `signoff/crossings.toml`, the kit cards one at a time, and the cause of the untrimmed error at the crossings |
 | `doc/sweep.rst` | yield, mean, sigma and worst sample of both linearity testbenches over mismatch at tt and ff_cold and of range 2 at ss_rcbcs_hot, with the code search |
 | `doc/spread.rst` | VO's spread at 0 C over mismatch, split by block with the model's weights (16 samples, run before the amplifier's first stage was cascoded) |
 | `layout/README.rst` | the drawn Brokaw cell: floorplan, strap resistances, checks |
