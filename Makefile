@@ -181,11 +181,11 @@ MISMATCH  := build/mismatch_ff
 COMMA     := ,
 CROSS_RUNS = $(shell $(PYTHON) benches/crossings.py runs)
 
-# The table step fails on a run that gave no figure or on a missed limit, after
-# writing build/crossings/tables.rst.
 STUDY_crossings := signoff/crossings.toml
 STUDY_parts     := $(CROSSINGS)/parts.toml
 
+# The table step fails on a run that gave no figure or on a missed limit, after
+# writing build/crossings/tables.rst.
 crossings: layout
 	rm -rf $(CROSSINGS)
 	$(PYTHON) benches/crossings.py config $(CROSSINGS)

@@ -8,10 +8,7 @@
 
 vdd vdd 0 {vdd}
 
-* The Brokaw cell is guided towards its working state for the first operating
-* point, which at ff and 3.0 V on range 1 stopped with the npn13G2 self-heating
-* at NaN when started from nothing.
-.nodeset v(xdut.vbg)=1.05 v(xdut.xbg.ve)=0.28 v(xdut.xbg.e2)=0.33 v(xdut.xbg.c1)=1.05 v(xdut.xbg.c2)=1.05
+.include brokaw_start.sp
 
 .control
 save v(vo) v(xdut.vbg) i(vdd)

@@ -8,9 +8,7 @@
 
 vdd vdd 0 {vdd}
 
-* The Brokaw cell is guided towards its working state for the first operating
-* point of each run, as in the linearity testbenches.
-.nodeset v(xdut.vbg)=1.05 v(xdut.xbg.ve)=0.28 v(xdut.xbg.e2)=0.33 v(xdut.xbg.c1)=1.05 v(xdut.xbg.c2)=1.05
+.include brokaw_start.sp
 
 .control
 * Every run is a temperature sweep from 27 C to 0 C, because signoff sets .temp

@@ -518,7 +518,8 @@ from its layout, from ``signoff sim`` runs of ``region``, ``swing`` and the rows
    operating point at 27 C: the npn13G2 self-heating received NaN in the first Newton
    steps, and gmin stepping, source stepping and the transient fallback all failed. A
    ``.nodeset`` of the Brokaw cell's main nodes (VBG, VE, E2 and both collectors at their
-   typical levels) in both linearity testbenches guides that first point, and so did
+   typical levels, ``benches/brokaw_start.sp``, which both linearity testbenches and
+   ``sense`` include) guides that first point, and so did
    ``gmin=1e-10`` or ``rshunt=1e12`` in hand runs. The nodeset is kept, because it leaves
    the options of every other testbench alone. Both linearity testbenches at the four
    corners with their 16 samples each, and range 2 at every crossing with its 16 samples
